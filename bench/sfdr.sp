@@ -1,0 +1,21 @@
+LEAF SFDR, 2.8 Vpp coherent tone near 1 MHz at 10 MS/s
+.include ../ip/leaf.spice
+.include rig.spice
+
+* 13 cycles in 128 samples
+.param ftone={13/128*10meg}
+
+VCLK clkg 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
+VEN eng 0 {vdd}
+VRANGE rangeg 0 {vdd}
+VGEN gen 0 sin({vdd/2} 1.4 {ftone})
+
+.control
+set num_threads=1
+save v(clk) v(gen) v(vout)
+tran 0.5n 13.81u
+set wr_singlescale
+set wr_vecnames
+wrdata wave.txt v(clk) v(gen) v(vout)
+.endc
+.end

@@ -1,0 +1,34 @@
+.subckt leaf_input VDD VSS INP INN X1 X2 Y1 Y2 BN BP EN ENB
+
+* NMOS INPUT PAIR AND STEERING PAIR
+XMN1 X1 INP TN VSS sg13_hv_nmos w=12u l=1.5u ng=2 $ 18 um^2 for 2.4 mV sigma, gm/ID 7.6 at Io/2
+XMN2 X2 INN TN VSS sg13_hv_nmos w=12u l=1.5u ng=2 $ matches XMN1
+XMN3 VDD REF TN VSS sg13_hv_nmos w=36u l=1.5u ng=6 $ three times XMN1, dumps 3*Io at mid-supply
+XMN4 VDD REF TN VSS sg13_hv_nmos w=36u l=1.5u ng=6 $ matches XMN3
+XMN5 TN BN VSS VSS sg13_hv_nmos w=36u l=2u ng=4 $ tail 4*Io = 180 uA, 36 times XMN6
+XMN6 BN BN VSS VSS sg13_hv_nmos w=1u l=2u $ takes BN, 5 uA
+
+* PMOS INPUT PAIR AND STEERING PAIR
+XMP1 Y1 INP TP VDD sg13_hv_pmos w=24u l=1u ng=4 $ 24 um^2, gm close to XMN1 at Io/2
+XMP2 Y2 INN TP VDD sg13_hv_pmos w=24u l=1u ng=4 $ matches XMP1
+XMP3 VSS REF TP VDD sg13_hv_pmos w=72u l=1u ng=12 $ three times XMP1
+XMP4 VSS REF TP VDD sg13_hv_pmos w=72u l=1u ng=12 $ matches XMP3
+XMP5 TP BP VDD VDD sg13_hv_pmos w=72u l=2u ng=8 $ tail 4*Io, 36 times XMP6
+XMP6 BP BP VDD VDD sg13_hv_pmos w=2u l=2u $ takes BP, 5 uA
+
+* STEERING REFERENCE AT MID-SUPPLY
+XR1 VDD REF VSS rhigh w=0.5u l=56u $ 165 kohm, 10 uA
+XR2 REF RB VSS rhigh w=0.5u l=56u $ matches XR1
+XMR RB EN VSS VSS sg13_hv_nmos w=2u l=0.6u $ opens the divider in power-down
+
+* POWER-DOWN CLAMPS
+XMC1 BN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
+XMC2 BP EN VDD VDD sg13_hv_pmos w=1u l=0.5u
+
+* WIRE LOADS
+XC1 TN VSS cparasitic c=5f
+XC2 TP VSS cparasitic c=5f
+XC3 REF VSS cparasitic c=5f
+XC4 BN VSS cparasitic c=5f
+XC5 BP VSS cparasitic c=5f
+.ends leaf_input
