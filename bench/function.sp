@@ -5,7 +5,7 @@ LEAF function, five held levels at 10 MS/s
 .param lo=0.1 hi={vdd-0.1} mid={vdd/2}
 .param q1={lo+(hi-lo)/4} q3={lo+3*(hi-lo)/4}
 
-VCLK clkg 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
+VCLK clkg 0 pulse({vdd} 0 55n 1n 1n 49n 100n)
 VEN eng 0 {vdd}
 VRANGE rangeg 0 {vdd}
 

@@ -20,6 +20,11 @@ foreach mode 1 0
   alterparam fast=$mode
   reset
   dc VGEN 0.1 $&stop 0.05
+  if $mode = 1
+    set wr_singlescale
+    set wr_vecnames
+    wrdata offset.txt v(gen) v(vout)
+  end
   let vos_mv = 1e3*(v(vout) - v(gen))
   let highest = vecmax(vos_mv)
   let lowest = vecmin(vos_mv)

@@ -4,7 +4,7 @@ LEAF fast settling, 2 V steps 10 ns before the sampling edge at 10 MS/s
 
 .param a={vdd/2-1} b={vdd/2+1} c=2.1 d=0.1 e={vdd-2.1} f={vdd-0.1}
 
-VCLK clkg 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
+VCLK clkg 0 pulse({vdd} 0 55n 1n 1n 49n 100n)
 VEN eng 0 {vdd}
 VRANGE rangeg 0 {vdd}
 

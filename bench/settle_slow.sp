@@ -4,7 +4,7 @@ LEAF slow settling, 2 V steps 10 ns before the sampling edge at 1 MS/s
 
 .param a={vdd/2-1} b={vdd/2+1} c=2.1 d=0.1 e={vdd-2.1} f={vdd-0.1}
 
-VCLK clkg 0 pulse(0 {vdd} 5n 1n 1n 499n 1u)
+VCLK clkg 0 pulse({vdd} 0 505n 1n 1n 499n 1u)
 VEN eng 0 {vdd}
 VRANGE rangeg 0 0
 

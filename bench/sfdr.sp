@@ -5,7 +5,7 @@ LEAF SFDR, 2.8 Vpp coherent tone near 1 MHz at 10 MS/s
 * 13 cycles in 128 samples
 .param ftone={13/128*10meg}
 
-VCLK clkg 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
+VCLK clkg 0 pulse({vdd} 0 55n 1n 1n 49n 100n)
 VEN eng 0 {vdd}
 VRANGE rangeg 0 {vdd}
 VGEN gen 0 sin({vdd/2} 1.4 {ftone})

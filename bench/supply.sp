@@ -4,7 +4,7 @@ LEAF supply current in both ranges, VIN at mid-supply
 
 .param period=100n fast=1
 
-VCLK clkg 0 pulse(0 {vdd} 5n 1n 1n {period/2-1n} {period})
+VCLK clkg 0 pulse({vdd} 0 {period/2+5n} 1n 1n {period/2-1n} {period})
 VEN eng 0 {vdd}
 VRANGE rangeg 0 {fast*vdd}
 VGEN gen 0 {vdd/2}

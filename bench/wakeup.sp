@@ -4,7 +4,7 @@ LEAF wake-up, a fast-range sample 1 us after enable
 
 .param a={vdd/2-1} b={vdd/2+1}
 
-VCLK clkg 0 pulse(0 {vdd} 5n 1n 1n 49n 100n)
+VCLK clkg 0 pulse({vdd} 0 55n 1n 1n 49n 100n)
 * active, then 1 us of power-down before enable
 VEN eng 0 pwl(0 {vdd} 10n {vdd} 11n 0 1010n 0 1011n {vdd})
 VRANGE rangeg 0 {vdd}

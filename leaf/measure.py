@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
+from leaf.linearity import measure_linearity
 from leaf.sampling import find_samples, select
 from leaf.settle import held_errors, pedestal, settle_errors, wakeup_error
 from leaf.spectrum import sfdr_db
@@ -14,12 +15,14 @@ NS = 1e-9
 MV = 1e-3
 
 
-def add_kind(kinds, name, summary, skip=0, count=None):
+def add_kind(kinds, name, summary, skip=0, count=None, sampled=True):
     # Each kind gets its own copies of the common options, because set_defaults on a parser
     # built from parents would change the shared defaults of every kind.
     kind = kinds.add_parser(name, help=summary)
     kind.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     kind.add_argument("--file", default="wave.txt", help="waveform file in the run folder")
+    if not sampled:
+        return kind
     kind.add_argument("--node", default="v(vout)", help="measured column")
     kind.add_argument("--skip", type=int, default=skip, help="samples dropped at the start")
     kind.add_argument("--count", type=int, default=count, help="samples used after the skipped ones")
@@ -44,9 +47,10 @@ def parse(argv):
 
     add_kind(kinds, "sfdr", "SFDR of the held values", skip=10, count=128)
     add_kind(kinds, "pedestal", "held minus input against the input")
+    add_kind(kinds, "linearity", "static SFDR of a tone through a .dc transfer curve", sampled=False)
 
     args = parser.parse_args(argv)
-    if args.skip < 0 or (args.count is not None and args.count < 1):
+    if getattr(args, "skip", 0) < 0 or (getattr(args, "count", None) is not None and args.count < 1):
         parser.error("--skip must be 0 or more and --count 1 or more")
     if getattr(args, "after_ns", 1.0) <= 0:
         parser.error("--after-ns must be positive")
@@ -54,6 +58,9 @@ def parse(argv):
 
 
 def measure(args, folder):
+    if args.kind == "linearity":
+        return measure_linearity(folder / args.file)
+
     wave = read_wave(folder / args.file)
     time = wave.time
     node = wave.column(args.node)

@@ -56,7 +56,8 @@ def _check_rows(body, first_line, width):
         raise WaveError(f"{rows} data rows, at least 2 needed")
 
 
-def read_wave(path):
+def read_wave(path, timed=True):
+    """timed=False reads a .dc sweep, whose scale column is named after the swept source."""
     path = Path(path)
     try:
         text = path.read_text()
@@ -76,7 +77,7 @@ def read_wave(path):
     names = lines[header].lower().split()
     if any(_is_number(name) for name in names):
         raise WaveError(f"line {header + 1}: column names expected (wrdata needs wr_vecnames)")
-    if "time" not in names:
+    if timed and "time" not in names:
         raise WaveError(f"no time column (columns: {' '.join(names)})")
 
     # ROWS
@@ -100,6 +101,9 @@ def read_wave(path):
     if len(bad):
         row, col = bad[0]
         raise WaveError(f"line {line_of(row)}: {names[col]} is {data[row, col]}")
+
+    if not timed:
+        return Wave(names, data)
 
     time = data[:, names.index("time")]
     backwards = np.nonzero(np.diff(time) < 0)[0]

@@ -106,7 +106,7 @@ def read_columns(path, expected):
     return data
 
 
-def gmid_table(folder, device, corner):
+def gmid_table(folder, out, device, corner):
     run_ngspice(folder, f"{device}_{corner}", device_deck(device, corner))
     data = read_columns(folder / f"sweep_{device}_{corner}.txt", 1 + len(PARAMETERS) * len(LENGTHS_UM))
     vgs = np.abs(data[:, 0])
@@ -128,7 +128,7 @@ def gmid_table(folder, device, corner):
 
     lines = [HEADER, "l_um,vgs,id_per_w_ua_um,gm_id,gds_id,ft_ghz"]
     lines += [f"{l:g},{v:.2f},{i:.5g},{g:.5g},{d:.5g},{f:.5g}" for l, v, i, g, d, f in rows]
-    (TABLES / f"hv_{device}_{corner}.csv").write_text("\n".join(lines) + "\n")
+    (out / f"hv_{device}_{corner}.csv").write_text("\n".join(lines) + "\n")
 
 
 def inverter_name(size, load):
@@ -198,7 +198,8 @@ def main():
     if shutil.which("ngspice") is None:
         print("ngspice not found", file=sys.stderr)
         return 1
-    TABLES.mkdir(parents=True, exist_ok=True)
+    out = Path(sys.argv[1]) if len(sys.argv) > 1 else TABLES
+    out.mkdir(parents=True, exist_ok=True)
 
     with tempfile.TemporaryDirectory(prefix="gmid_") as name:
         folder = Path(name)
@@ -209,7 +210,7 @@ def main():
         def work(job):
             kind, device, corner = job
             if kind == "gmid":
-                gmid_table(folder, device, corner)
+                gmid_table(folder, out, device, corner)
                 return []
             return delay_rows(folder, corner)
 
@@ -224,8 +225,8 @@ def main():
     delay = [HEADER, "corner,size,load_ff,tphl_ps,tplh_ps,fall_ps,rise_ps"]
     for rows in results:
         delay += rows
-    (TABLES / "inverter_delay.csv").write_text("\n".join(delay) + "\n")
-    print(f"wrote {len(jobs) - len(DELAY_CORNERS)} gm/ID tables and inverter_delay.csv to {TABLES}")
+    (out / "inverter_delay.csv").write_text("\n".join(delay) + "\n")
+    print(f"wrote {len(jobs) - len(DELAY_CORNERS)} gm/ID tables and inverter_delay.csv to {out}")
     return 0
 
 

@@ -94,12 +94,23 @@ def test_flat_output_fails():
     assert errors[0] == pytest.approx(2.0, rel=0.01)
 
 
-def test_slow_tail_is_seen():
-    # 5 mV tail with 100 ns time constant, started at the edge, compared with the held value
-    tail = lambda dt, start, final: final + 5e-3 * np.exp(-np.maximum(dt - LEAD, 0) / 100e-9)
-    errors = measure([2.65], [tail])
+def slow_tail(dt, start, final):
+    return final + 5e-3 * np.exp(-np.maximum(dt - LEAD, 0) / 100e-9)
+
+
+def test_slow_tail_against_held_value():
+    errors = measure([2.65], [slow_tail])
 
     assert errors[0] == pytest.approx(5e-3 * (np.exp(-0.4) - np.exp(-0.5)), rel=0.02)
+
+
+# Listed miss: the tail is 3.4 mV from its end value 40 ns after the edge, but the figure compares
+# with the held value at the next rising edge and reads 0.3 mV.
+@pytest.mark.xfail(strict=True, reason="a 5 mV, 100 ns tail reads 0.3 mV against the held value")
+def test_slow_tail_reads_as_failing():
+    errors = measure([2.65], [slow_tail])
+
+    assert errors[0] > 1.4e-3
 
 
 def test_settled_to_wrong_value_fails():
