@@ -1,14 +1,22 @@
-LEAF input offset over the input range, CLK high, both ranges
-.include ../ip/leaf.spice
-.include rig.spice
+LEAF input offset of the follower over the input range, both ranges
+* The switch conducts at DC and adds no offset, so the deck holds the bias and the amplifier alone
+* and keeps the clock generator's latch out of the operating point.
 
 .param fast=1
 .csparam supply={vdd}
 
-VCLK clkg 0 {vdd}
-VEN eng 0 {vdd}
-VRANGE rangeg 0 {fast*vdd}
+VDD vdd 0 {vdd}
+VREFSUP refsup 0 {vdd}
+IREF refsup iref 10u
+.nodeset v(iref)=0.8 v(xbias.vcn)=1.2 v(xbias.vcp)={vdd-1.2}
+VEN en 0 {vdd}
+VRANGE range 0 {fast*vdd}
 VGEN gen 0 {vdd/2}
+RGEN gen vin 100
+
+XBIAS vdd 0 iref en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_bias
+XAMP vdd 0 vin vout vout en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_amp
+XLOAD vout 0 cap_cmim w=36.5u l=36.5u
 
 .control
 set num_threads=1

@@ -12,7 +12,7 @@ VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd} $ clock generator supply, kept apart to read its current
 
 * DIGITAL PINS
-VCLK clks 0 DC {vdd} PULSE(0 {vdd} 10n 1n 1n 49n 100n)
+VCLK clks 0 PULSE({vdd} 0 60n 1n 1n 49n 100n)
 RCLK clks clk 200
 VEN ens 0 {vdd}
 REN ens en 200
@@ -20,10 +20,9 @@ REN ens en 200
 * GENERATOR
 * Staircase: 0.1 V plus 50 mV at every rising CLK edge, with a 1 ns ramp.
 * Tone: 2.8 Vpp at 13/128 of the clock, about mid-supply.
-BGEN g0 0 V = wave < 0.5
-+ ? 0.1 + 0.05*max(floor((time-10n)/100n) - 1 + min((time - 10n - 100n*floor((time-10n)/100n))/1n, 1), 0)
+BGEN gen 0 V = wave < 0.5
++ ? 0.1 + 0.05*max(floor((time-110n)/100n) + min((time - 110n - 100n*floor((time-110n)/100n))/1n, 1), 0)
 + : vdd/2 + 1.4*sin(2*pi*ftone*time)
-VSWEEP gen g0 0
 RGEN gen vin 100
 
 * DEVICE UNDER TEST
@@ -33,10 +32,12 @@ XHOLD hold 0 leaf_hold
 XLOAD hold 0 cap_cmim w=8.5u l=8.5u $ buffer input load stand-in (110 fF) until the amplifier exists
 
 * RON PROBE
-* Only the DC sweep sees this current. Its transient value is zero.
-IRON 0 hold DC 10u PULSE(0 0 0 1n 1n 1n 1)
+* A second switch, held on, so that the DC sweep never has to solve the latch.
+XRON vdd 0 ron_in ron_out vdd 0 0 vdd leaf_switch
+VRON ron_in 0 0
+IRON 0 ron_out 10u
 
-.save v(clk) v(gen) v(vin) v(hold) v(phi) v(phib) v(dum) v(dumb) i(VDDC)
+.save v(clk) v(gen) v(hold) v(ron_in) v(ron_out) v(phi) v(phib) v(dum) v(dumb) i(VDDC)
 
 .control
 set num_threads=1
@@ -47,9 +48,9 @@ let lo = 0.1*vdd_bench
 let hi = 0.9*vdd_bench
 
 * ON-RESISTANCE, CLK HIGH
-let span = vdd_bench - 0.2
-dc VSWEEP 0 $&span 0.05
-let ron = (v(hold) - v(vin))/10u
+let top = vdd_bench - 0.1
+dc VRON 0.1 $&top 0.05
+let ron = (v(ron_out) - v(ron_in))/10u
 let ron_low = ron[0]
 let ron_high = ron[length(ron)-1]
 let ron_max = vecmax(ron)
@@ -58,7 +59,7 @@ echo "ron_high_ohm = $&ron_high"
 echo "ron_max_ohm = $&ron_max"
 
 * STAIRCASE
-let levels = floor(span/0.05 + 0.5) + 1
+let levels = floor((vdd_bench - 0.2)/0.05 + 0.5) + 1
 let tstop = 100n*levels + 20n
 tran 0.1n $&tstop 0 0.5n
 wrdata wave.txt v(clk) v(gen) v(hold)
@@ -72,30 +73,14 @@ meas tran dum_gap trig v(phi) val=$&half fall=5 targ v(dum) val=$&half rise=5
 meas tran dumb_gap trig v(phib) val=$&half rise=5 targ v(dumb) val=$&half fall=5
 meas tran track_gap trig v(dum) val=$&half fall=6 targ v(phi) val=$&half rise=6
 meas tran idd_clk avg i(VDDC) from=1u to=2u
-let clk_delay_ns = clk_delay/1n
-let phi_fall_ns = phi_fall/1n
-let phib_rise_ns = phib_rise/1n
-let phi_rise_ns = phi_rise/1n
-let phib_fall_ns = phib_fall/1n
-let dum_gap_ns = dum_gap/1n
-let dumb_gap_ns = dumb_gap/1n
-let track_gap_ns = track_gap/1n
 let idd_clkgen_ua = -idd_clk/1u
-echo "clk_delay_ns = $&clk_delay_ns"
-echo "phi_fall_ns = $&phi_fall_ns"
-echo "phib_rise_ns = $&phib_rise_ns"
-echo "phi_rise_ns = $&phi_rise_ns"
-echo "phib_fall_ns = $&phib_fall_ns"
-echo "dum_gap_ns = $&dum_gap_ns"
-echo "dumb_gap_ns = $&dumb_gap_ns"
-echo "track_gap_ns = $&track_gap_ns"
 echo "idd_clkgen_ua = $&idd_clkgen_ua"
 
 * TONE
 destroy all
 alterparam wave=1
 reset
-tran 0.1n 14.05u 0 0.5n
+tran 0.1n 13.85u 0 0.5n
 wrdata tone.txt v(clk) v(gen) v(hold)
 .endc
 .end

@@ -1,12 +1,15 @@
 .subckt leaf_switch VDD VSS VIN HOLD PHI PHIB DUM DUMB
 
 * MAIN TRANSMISSION GATE
-XMN VIN PHI HOLD VSS sg13_hv_nmos w=25u l=0.45u ng=4 $ WNOTE
-XMP VIN PHIB HOLD VDD sg13_hv_pmos w=50u l=0.4u ng=6 $ WNOTE
+XMN VIN PHI HOLD VSS sg13_hv_nmos w=24u l=0.45u ng=6 $ Ron 250 ohm peak at ss_hot with XMP; minimum L since charge times Ron goes as L^2
+XMP VIN PHIB HOLD VDD sg13_hv_pmos w=48u l=0.4u ng=6 $ twice XMN to hold the Ron peak near 2 V down; minimum L as XMN
 
-* HALF-SIZE DUMMY
-XDN HOLD DUM HOLD VSS sg13_hv_nmos w=12.5u l=0.45u ng=2 $ half the main fingers, same finger width
-XDP HOLD DUMB HOLD VDD sg13_hv_pmos w=25u l=0.4u ng=3 $ half the main fingers, same finger width
+* DUMMY
+* The dummies are 0.69 and 0.65 of the main devices, not half. With the 100 ohm source the
+* VIN pin dips while the gates fall and the hold node follows it, so the hold side takes about
+* two thirds of the channel charge at every corner.
+XDN HOLD DUM HOLD VSS sg13_hv_nmos w=16.5u l=0.45u ng=4 $ 0.69 of XMN, sets the pedestal below 1.5 V
+XDP HOLD DUMB HOLD VDD sg13_hv_pmos w=31.2u l=0.4u ng=4 $ 0.65 of XMP, sets the pedestal above 2 V
 
-XWIN VIN VSS cparasitic c=5f
+XWIN VIN VSS cparasitic c=5f $ input wiring
 .ends leaf_switch
