@@ -6,9 +6,7 @@ LEAF input offset of the follower over the input range, both ranges
 .csparam supply={vdd}
 
 VDD vdd 0 {vdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup iref 10u
-.nodeset v(iref)=0.8 v(xbias.vcn)=1.2 v(xbias.vcp)={vdd-1.2}
+.include iref.spice
 VEN en 0 {vdd}
 VRANGE range 0 {fast*vdd}
 VGEN gen 0 {vdd/2}

@@ -1,11 +1,7 @@
-* SUPPLIES
-* IREF comes from its own supply, so VDD's current is the block's alone. The nodesets keep the
-* ideal current source from pulling its pin far off while the bias cascode lines are still at
-* zero during gmin and source stepping.
+* SUPPLY
+* IREF comes from its own supply, so VDD's current is the block's alone.
 VDD vdd 0 {vdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup iref 10u
-.nodeset v(iref)=0.8 v(xdut.xbias.vcn)=1.2 v(xdut.xbias.vcp)={vdd-1.2}
+.include iref.spice
 
 * SOURCE IMPEDANCES
 RCLK clkg clk 200

@@ -5,9 +5,7 @@ LEAF follower loop stability, loop broken at INN, both ranges
 .csparam supply={vdd}
 
 VDD vdd 0 {vdd}
-VREFSUP refsup 0 {vdd}
-IREF refsup iref 10u
-.nodeset v(iref)=0.8 v(xbias.vcn)=1.2 v(xbias.vcp)={vdd-1.2}
+.include iref.spice
 VEN en 0 {vdd}
 VRANGE range 0 {fast*vdd}
 VIN inp 0 {vdd/2}

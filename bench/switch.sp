@@ -18,11 +18,27 @@ VEN ens 0 {vdd}
 REN ens en 200
 
 * GENERATOR
-* Staircase: 0.1 V plus 50 mV at every rising CLK edge, with a 1 ns ramp.
-* Tone: 2.8 Vpp at 13/128 of the clock, about mid-supply.
-BGEN gen 0 V = wave < 0.5
-+ ? 0.1 + 0.05*max(floor((time-110n)/100n) + min((time - 110n - 100n*floor((time-110n)/100n))/1n, 1), 0)
-+ : vdd/2 + 1.4*sin(2*pi*ftone*time)
+* The staircase adds 50 mV at every rising CLK edge. For the tone its delay moves it out of
+* the run, so that it stays at 0.1 V.
+VSTAIR stair 0 PWL(0 0.10
++ 110n 0.10 111n 0.15  210n 0.15 211n 0.20  310n 0.20 311n 0.25  410n 0.25 411n 0.30
++ 510n 0.30 511n 0.35  610n 0.35 611n 0.40  710n 0.40 711n 0.45  810n 0.45 811n 0.50
++ 910n 0.50 911n 0.55  1010n 0.55 1011n 0.60  1110n 0.60 1111n 0.65  1210n 0.65 1211n 0.70
++ 1310n 0.70 1311n 0.75  1410n 0.75 1411n 0.80  1510n 0.80 1511n 0.85  1610n 0.85 1611n 0.90
++ 1710n 0.90 1711n 0.95  1810n 0.95 1811n 1.00  1910n 1.00 1911n 1.05  2010n 1.05 2011n 1.10
++ 2110n 1.10 2111n 1.15  2210n 1.15 2211n 1.20  2310n 1.20 2311n 1.25  2410n 1.25 2411n 1.30
++ 2510n 1.30 2511n 1.35  2610n 1.35 2611n 1.40  2710n 1.40 2711n 1.45  2810n 1.45 2811n 1.50
++ 2910n 1.50 2911n 1.55  3010n 1.55 3011n 1.60  3110n 1.60 3111n 1.65  3210n 1.65 3211n 1.70
++ 3310n 1.70 3311n 1.75  3410n 1.75 3411n 1.80  3510n 1.80 3511n 1.85  3610n 1.85 3611n 1.90
++ 3710n 1.90 3711n 1.95  3810n 1.95 3811n 2.00  3910n 2.00 3911n 2.05  4010n 2.05 4011n 2.10
++ 4110n 2.10 4111n 2.15  4210n 2.15 4211n 2.20  4310n 2.20 4311n 2.25  4410n 2.25 4411n 2.30
++ 4510n 2.30 4511n 2.35  4610n 2.35 4611n 2.40  4710n 2.40 4711n 2.45  4810n 2.45 4811n 2.50
++ 4910n 2.50 4911n 2.55  5010n 2.55 5011n 2.60  5110n 2.60 5111n 2.65  5210n 2.65 5211n 2.70
++ 5310n 2.70 5311n 2.75  5410n 2.75 5411n 2.80  5510n 2.80 5511n 2.85  5610n 2.85 5611n 2.90
++ 5710n 2.90 5711n 2.95  5810n 2.95 5811n 3.00  5910n 3.00 5911n 3.05  6010n 3.05 6011n 3.10
++ 6110n 3.10 6111n 3.15  6210n 3.15 6211n 3.20  6310n 3.20 6311n 3.25  6410n 3.25 6411n 3.30
++ 6510n 3.30 6511n 3.35  6610n 3.35 6611n 3.40  6710n 3.40 6711n 3.45  6810n 3.45 6811n 3.50) td={wave*1}
+VTONE gen stair SIN({wave*(vdd/2 - 0.1)} {wave*1.4} {ftone})
 RGEN gen vin 100
 
 * DEVICE UNDER TEST
@@ -32,12 +48,13 @@ XHOLD hold 0 leaf_hold
 XLOAD hold 0 cap_cmim w=8.5u l=8.5u $ buffer input load stand-in (110 fF) until the amplifier exists
 
 * RON PROBE
-* A second switch, held on, so that the DC sweep never has to solve the latch.
 XRON vdd 0 ron_in ron_out vdd 0 0 vdd leaf_switch
 VRON ron_in 0 0
-IRON 0 ron_out 10u
+VRONP ron_out ron_in 10m
 
-.save v(clk) v(gen) v(hold) v(ron_in) v(ron_out) v(phi) v(phib) v(dum) v(dumb) i(VDDC)
+.nodeset v(phi)={vdd} v(phib)=0 v(dum)=0 v(dumb)={vdd}
+
+.save v(clk) v(gen) v(hold) i(VRONP) v(phi) v(phib) v(dum) v(dumb) i(VDDC)
 
 .control
 set num_threads=1
@@ -50,7 +67,7 @@ let hi = 0.9*vdd_bench
 * ON-RESISTANCE, CLK HIGH
 let top = vdd_bench - 0.1
 dc VRON 0.1 $&top 0.05
-let ron = (v(ron_out) - v(ron_in))/10u
+let ron = 10m/abs(i(VRONP))
 let ron_low = ron[0]
 let ron_high = ron[length(ron)-1]
 let ron_max = vecmax(ron)

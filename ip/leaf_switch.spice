@@ -1,6 +1,9 @@
 .subckt leaf_switch VDD VSS VIN HOLD PHI PHIB DUM DUMB
 
 * MAIN TRANSMISSION GATE
+* Minimum lengths, below the 0.6 and 0.5 um gate-rating lengths. The switch conducts with
+* almost no drain-source voltage, and its 3.6 V gate-source stress at the ff corners is listed
+* with the other overstressed devices by the SWSOA run.
 XMN VIN PHI HOLD VSS sg13_hv_nmos w=24u l=0.45u ng=6 $ Ron 250 ohm peak at ss_hot with XMP; minimum L since charge times Ron goes as L^2
 XMP VIN PHIB HOLD VDD sg13_hv_pmos w=48u l=0.4u ng=6 $ twice XMN to hold the Ron peak near 2 V down; minimum L as XMN
 
