@@ -12,6 +12,7 @@ VDD vdd 0 {vdd}
 VDDC vddc 0 {vdd} $ clock generator supply, kept apart to read its current
 
 * DIGITAL PINS
+* CLK starts high, so the operating point finds the latch in track and the hold node on VIN.
 VCLK clks 0 PULSE({vdd} 0 60n 1n 1n 49n 100n)
 RCLK clks clk 200
 VEN ens 0 {vdd}
@@ -86,6 +87,7 @@ meas tran phi_fall trig v(phi) val=$&hi fall=5 targ v(phi) val=$&lo fall=5
 meas tran phib_rise trig v(phib) val=$&lo rise=5 targ v(phib) val=$&hi rise=5
 meas tran phi_rise trig v(phi) val=$&lo rise=5 targ v(phi) val=$&hi rise=5
 meas tran phib_fall trig v(phib) val=$&hi fall=5 targ v(phib) val=$&lo fall=5
+meas tran phase_skew trig v(phi) val=$&half fall=5 targ v(phib) val=$&half rise=5
 meas tran dum_gap trig v(phi) val=$&half fall=5 targ v(dum) val=$&half rise=5
 meas tran dumb_gap trig v(phib) val=$&half rise=5 targ v(dumb) val=$&half fall=5
 meas tran track_gap trig v(dum) val=$&half fall=6 targ v(phi) val=$&half rise=6

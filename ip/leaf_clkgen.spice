@@ -30,7 +30,7 @@ XP2P PHI P1 VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ PHI rise about 0.14 ns at t
 XP2N PHI P1 VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2 $ PHI fall about 0.1 ns at tt into the NMOS gates and 30 fF
 
 * PHIB DRIVER AT THE SWITCH
-* PHIB lags PHI by one stage (about 0.1 ns at tt, 0.27 ns at ss_hot), so the PMOS opens last.
+* PHIB lags PHI by one stage (about 0.18 ns at tt and 0.27 ns at ss_hot), so the PMOS opens last.
 * Do not match the two phases: with PHIB aligned to PHI the pedestal steps by 3 mV near 1.4 V
 * and the hold-node SFDR at tt falls from 68 to 64 dB.
 XQ1P Q1 A VDD VDD sg13_hv_pmos w=4u l=0.5u $ light first stage keeps the load on A low
