@@ -22,14 +22,18 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
      - serious
      - Timing and amplitude groups each summed as phasors, groups as powers, -65 dBc at every
        corner. The switch is checked at all five corners.
-     - switch bench (hold-node SFDR) and sfdr bench at every corner. Result: pending.
+     - switch bench: hold-node SFDR 65.2 dB at ss_hot, 66 to 68 dB elsewhere. sfdr bench (CI):
+       58.3 to 60.6 dB, missed and listed.
    * - R2
      - The half-size dummy cancels only for a fast turn-off. At 0.1 V and VDD-0.1 V one device
        conducts alone and the residual pedestal reaches 4 to 20 mV.
      - serious
      - Switch width and gate edge chosen together on the switch bench with the 100 ohm source,
-       drivers placed at the switch.
-     - switch bench (pedestal against VIN in 50 mV steps), function, sfdr. Result: pending.
+       drivers placed at the switch. The 100 ohm source itself gives the hold side about two
+       thirds of the charge, so the dummies are 0.69 and 0.65 of the main devices (listed as
+       switch_dummy, since the specification names a half-size dummy).
+     - switch bench: pedestal at most 4.85 mV (ff_cold), 0.7 to 1.2 mV off its line. function
+       (CI): held error 1.7 to 5.1 mV, met.
    * - R3
      - Phase margin falls at the ends of the range (output device in triode) and in the slow
        range (output gm falls more than input gm).
@@ -37,13 +41,14 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
      - Output pole sized well above the unity-gain frequency, class-AB floor set by the ratio of
        the floating pair's overdrive to the output pair's, second Miller pair switched in by
        RANGE low.
-     - stability at every 50 mV from 0.1 V to VDD-0.1 V, both ranges. Result: pending.
+     - stability (CI): phase margin at least 55.6 degrees fast and 75.1 slow, met. The
+       unity-gain frequency still falls 20 to 39 % within 150 mV of a rail (ugf_spread, listed).
    * - R4
      - Offset budget ignored the row's statistic (mean plus 3 sigma of each sample's extreme).
      - serious
      - NMOS pair 18 um^2, PMOS pair 24 um^2, L of 1 um or more, folding mirrors at L = 2 um.
        The offset bench sweeps both ranges.
-     - offset_high, offset_low (30 samples). Result: pending.
+     - offset_high, offset_low (CI, 30 samples): -7.4 to 8.7 mV and -10.7 to 6.1 mV, met.
    * - R5
      - A settling error that compares VOUT only with itself passes an output that never moved.
      - serious
@@ -56,13 +61,15 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
      - CI CPU count left out the model, the faults and the layout checks.
      - minor
      - Faults aimed at the short function bench, offset as a .dc sweep.
-     - CI log run time. Result: pending.
+     - CI log run time: the whole signoff run took 18 minutes on 8 cores, faults included.
    * - R7
      - The buffer's input kicks the hold node while it slews, and the shift is part of the held
        value.
      - minor
      - Counted in the held error budget. The function bench changes VIN at the rising CLK edge.
-     - function, settle_fast (held value against the input, 10 mV threshold).
+     - function, settle_fast, settle_slow (held value against the input, 10 mV threshold). The
+       larger input pairs raise the kick: in the slow range, where the amplifier has hardly
+       moved 10 ns after the step, the held value lands 10 to 15 mV off (settle_slow, listed).
    * - R8
      - Full-swing gates see 3.6 V at the ff corners, above the 3.3 V rating.
      - minor
@@ -94,7 +101,7 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
      - serious
      - The offset bench writes each sample's fast-range offset curve, and the static SFDR of a
        2.8 Vpp tone through it is held to 62 dB on every sample (project row sfdr_mismatch).
-     - offset bench, 30 samples. Result: pending.
+     - offset bench (CI, 30 samples): worst sample 62.9 dB, met.
    * - S2
      - Nothing turned the output pair off in power-down, and the power-down bench never left
        operation.
@@ -102,7 +109,7 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
      - EN reaches leaf_amp, which pulls the output PMOS gate to VDD, the output NMOS gate to VSS
        and every mirror gate to its rail. The powerdown bench starts active and lowers EN at
        100 ns.
-     - powerdown. Result at tt, 105 C: 0.008 uA.
+     - powerdown (CI): 0.009 to 0.019 uA at 105 C.
    * - S3
      - A step held 20 mV wrong passed every settling row, since the input was looked at only
        above 50 mV.

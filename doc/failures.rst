@@ -41,8 +41,55 @@ Offset step between the input pairs
   18 um^2 NMOS and 24 um^2 PMOS pairs. Cause: the PMOS pair's offset and the bottom mirror's
   mismatch divided by the PMOS pair's gm. Fix: 66 um^2 NMOS and 70 um^2 PMOS pairs with 1.5 times
   the gm, and 0.45 pF Miller capacitors to keep the unity-gain frequency. The worst sample is now
-  60.9 dB, still short of 62 dB (listed in signoff/pending).
+  62.9 dB.
 
 Slow transient runs
   The function bench took 61 s at tt. Cause: a 50 ps print step also caps ngspice's largest time
   step. Fix: 0.5 ns print steps (1 ns in the slow range), 23 s at tt with the same figures.
+
+Bias cascode compliance at ff_cold
+  The sink current rose 3.5 % from 0.6 V to VDD at ff_cold with L = 0.6 um NMOS cascodes. Fix:
+  cascodes at L = 1 um (3.0 %). L = 2 um gave 2.5 % for twice the gate load.
+
+Bias zero-current state
+  Taking the master's cascode gate from the range-switched chain would leave a stable state with
+  no current (found on paper). Fix: VCN and VCP come from a fixed plain mirror of IREF.
+
+Bias reference mirror error
+  An uncascoded reference diode against cascoded outputs gave a 2 to 7 % mirror error (found on
+  paper). Fix: a wide-swing cascode on the reference side too.
+
+Half-size dummy with the 100 ohm source
+  With half-size dummies and 0.13 ns gate edges the pedestal was -9.4 to +17.4 mV at tt, 2.5 mV off
+  its line, and the hold-node SFDR 60.9 dB. Cause: the VIN pin dips through the 100 ohm while the
+  gates fall, and the hold node follows it, so the hold side takes about two thirds of the charge.
+  Fix: dummies of 0.69 and 0.65 of the main devices.
+
+Slow gate edges
+  Gate edges of 0.5 to 1 ns, tried to reach a 50/50 charge split, gave 56 to 60 dB of hold-node
+  SFDR at ss_hot from aperture error. Fix: 0.1 to 0.2 ns edges, with the dummy size correcting the
+  split.
+
+Narrow switch
+  A 10u/20u switch (Ron peak 620 ohm at ss_hot) gave about 60 dB from tracking. Fix: 24u/48u.
+
+Clock delay at ss_hot
+  CLK to PHI took 1.16 ns at ss_hot. Fix: a wider track NAND pull-up, latch pull-down and
+  predrivers (0.85 ns).
+
+Aligned PHI and PHIB
+  A NAND3 front stage that aligned PHIB with PHI gave a 3 mV pedestal step near 1.4 V and 63.8 dB
+  at tt. Fix: PHIB lags PHI by one stage.
+
+Behavioural generator in a .dc sweep
+  A B-source generator written in ``time`` made the switch bench's .dc sweep fail at the ss
+  corners. Fix: a PWL staircase and a SIN source selected by alterparam.
+
+Measurement defaults shared between kinds
+  ``set_defaults(skip=10, count=128)`` on the sfdr parser, built from a shared parent, changed the
+  defaults of every kind, so ``settle`` asked for 128 samples. Fix: each kind gets its own copy of
+  the common options.
+
+Comments in waveform files
+  numpy's ``loadtxt`` treats ``#`` as a comment, so a garbled value such as ``1.0035e+0#`` read as
+  a number. Fix: ``comments=None`` and a row-by-row check that names the bad line.
