@@ -19,10 +19,9 @@ Floating current source off
   off. Fix: XM22 has its own diode stack (XM29, XM30) fed from BN4.
 
 Phase margin with cascoded Miller compensation
-  Phase margin was 43 to 56 degrees at ff_cold, and doubling the output quiescent current lowered
-  it further. Cause: a lightly damped pole pair at the cascode nodes, not the output pole. Fix: a
-  rppd resistor of about 1.6 kohm in series with each Miller capacitor, which gives 62 degrees at
-  ff_cold.
+  Phase margin was 43 to 56 degrees at ff_cold, and halving the output quiescent current lowered
+  it further. Cause: a lightly damped pole pair at the cascode nodes. Fix: a rppd resistor of
+  about 2 kohm in series with each Miller capacitor.
 
 Operating point with the switch open
   Benches whose CLK started low failed their operating point and fell back to a transient one.
@@ -38,10 +37,16 @@ Operating point with the bias loop at zero
 
 Offset step between the input pairs
   The static SFDR through the offset curves of 30 mismatch samples was 57.4 dB at worst, with
-  18 um^2 NMOS and 24 um^2 PMOS pairs. Cause: the PMOS pair's offset and the bottom mirror's
-  mismatch divided by the PMOS pair's gm. Fix: 66 um^2 NMOS and 70 um^2 PMOS pairs with 1.5 times
-  the gm, and 0.45 pF Miller capacitors to keep the unity-gain frequency. The worst sample is now
-  62.9 dB.
+  18 um^2 NMOS and 24 um^2 PMOS pairs. Larger pairs (66 and 70 um^2) brought it to 62.9 dB.
+
+Gate charge of large input pairs
+  With the 66 and 70 um^2 pairs the held value after a 2 V step landed 10 to 15 mV off the input
+  in the slow range, and the sfdr bench gave 58 to 61 dB. Cause: 10 ns after the step the pairs
+  are far from balance, and their channel charge changes on the hold node as the amplifier
+  settles. Fix: 26 um^2 NMOS and 36 um^2 PMOS pairs, with W/L chosen so that the gm at 4*Io of
+  either pair matches the mid-supply sum, and 0.55 pF Miller capacitors. The held error after a
+  slow-range step fell to 0.1 mV at ff_hot and the sfdr bench gave 65 dB at tt. The static SFDR
+  under mismatch fell back to 59 dB (listed in signoff/pending).
 
 Slow transient runs
   The function bench took 61 s at tt. Cause: a 50 ps print step also caps ngspice's largest time
