@@ -44,9 +44,28 @@ Gate charge of large input pairs
   in the slow range, and the sfdr bench gave 58 to 61 dB. Cause: 10 ns after the step the pairs
   are far from balance, and their channel charge changes on the hold node as the amplifier
   settles. Fix: 26 um^2 NMOS and 36 um^2 PMOS pairs, with W/L chosen so that the gm at 4*Io of
-  either pair matches the mid-supply sum, and 0.55 pF Miller capacitors. The held error after a
-  slow-range step fell to 0.1 mV at ff_hot and the sfdr bench gave 65 dB at tt. The static SFDR
-  under mismatch fell back to 59 dB (listed in signoff/pending).
+  either pair matches the mid-supply sum. The held error after a slow-range step fell to 0.1 mV
+  at ff_hot, and the sfdr bench gave 65 dB at tt. The static SFDR under mismatch fell back to
+  59 dB (listed in signoff/pending).
+
+Settling near VDD at ss_hot
+  The step that ends at VDD-0.1 V settled to 1.5 to 1.7 mV at ss_hot. Cause: the output PMOS
+  works in triode 0.1 V from the rail and the output stage gain collapses. A lower output
+  quiescent current (about 110 uA) keeps its VSD closer to saturation. Fix: stack diodes XM25 and
+  XM27 at 1/25 of the output devices.
+
+Folding cascodes squeezed at ff_hot
+  With the lower quiescent current the output gates sit only 0.6 V from the rails at ff_hot, and
+  XM7, XM8 and XM9 fell into triode. The follower then had -9.5 mV of systematic offset wherever
+  the PMOS pair led, a static SFDR of 56 dB even without mismatch, and held errors over 10 mV.
+  Fix: folding sources and cascodes twice as wide, which brought the offset to -1.6 mV. The
+  larger X and Y nodes then needed 0.65 pF Miller capacitors and 2.7 kohm series resistors to
+  keep 55 degrees at ff_hot.
+
+Operating point of the whole circuit
+  Some runs still stopped with "trouble with node refd" or "iref" at the transient's operating
+  point, in gmin and source stepping. Fix: ``rshunt=1e12`` in the configuration's spice options,
+  which gives every node 1 pA/V to ground. It adds well under 1 nA to the power-down current.
 
 Slow transient runs
   The function bench took 61 s at tt. Cause: a 50 ps print step also caps ngspice's largest time

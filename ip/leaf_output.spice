@@ -34,8 +34,8 @@ XMNO OUT B VSS VSS sg13_hv_nmos w=70u l=0.6u ng=7 $ matches XMPO's current
 * MILLER CAPACITORS
 XCM1 OUT R1 cap_cmim w=20.8u l=20.8u $ 0.65 pF, cascoded, with the input pairs sets the loop near 55 MHz at tt
 XCM2 OUT R2 cap_cmim w=20.8u l=20.8u $ matches XCM1
-XRC1 R1 X1 VSS rppd w=0.5u l=6u $ about 3.2 kohm, damps the pole pair at the cascode node
-XRC2 R2 Y1 VSS rppd w=0.5u l=6u $ matches XRC1
+XRC1 R1 X1 VSS rppd w=0.5u l=5u $ about 2.7 kohm, damps the pole pair at the cascode node
+XRC2 R2 Y1 VSS rppd w=0.5u l=5u $ matches XRC1
 XCM3 M1 X1 cap_cmim w=14.1u l=14.1u $ second pair, slow range only
 XCM4 M2 Y1 cap_cmim w=14.1u l=14.1u
 XMS1 M1 RANGEB OUT VSS sg13_hv_nmos w=4u l=0.6u $ transmission gate, closed in the slow range
