@@ -21,7 +21,7 @@ Floating current source off
 Phase margin with cascoded Miller compensation
   Phase margin was 43 to 56 degrees at ff_cold, and halving the output quiescent current lowered
   it further. Cause: a lightly damped pole pair at the cascode nodes. Fix: a rppd resistor of
-  about 2 kohm in series with each Miller capacitor.
+  about 1.6 kohm in series with each Miller capacitor, with 0.45 pF capacitors.
 
 Operating point with the switch open
   Benches whose CLK started low failed their operating point and fell back to a transient one.
@@ -37,35 +37,32 @@ Operating point with the bias loop at zero
 
 Offset step between the input pairs
   The static SFDR through the offset curves of 30 mismatch samples was 57.4 dB at worst, with
-  18 um^2 NMOS and 24 um^2 PMOS pairs. Larger pairs (66 and 70 um^2) brought it to 62.9 dB.
+  18 um^2 NMOS and 24 um^2 PMOS pairs. Cause: the PMOS pair's offset and the bottom mirror's
+  mismatch divided by the PMOS pair's gm. Fix: 66 um^2 NMOS and 70 um^2 PMOS pairs with 1.5 times
+  the gm, and 0.45 pF Miller capacitors to keep the unity-gain frequency (62.9 dB at worst).
 
-Gate charge of large input pairs
-  With the 66 and 70 um^2 pairs the held value after a 2 V step landed 10 to 15 mV off the input
-  in the slow range, and the sfdr bench gave 58 to 61 dB. Cause: 10 ns after the step the pairs
-  are far from balance, and their channel charge changes on the hold node as the amplifier
-  settles. Fix: 26 um^2 NMOS and 36 um^2 PMOS pairs, with W/L chosen so that the gm at 4*Io of
-  either pair matches the mid-supply sum. The held error after a slow-range step fell to 0.1 mV
-  at ff_hot, and the sfdr bench gave 65 dB at tt. The static SFDR under mismatch fell back to
-  59 dB (listed in signoff/pending).
+Gate charge of the large input pairs (open)
+  With the 66 and 70 um^2 pairs the held value after a 2 V step lands 10 to 15 mV off the input in
+  the slow range, and the sfdr bench gives 58 to 61 dB. Cause: 10 ns after the step the pairs are
+  far from balance, and their channel charge changes on the hold node as the amplifier settles.
+  Three attempts were run and none went into the design, because each lost rows that the
+  circuit meets now:
 
-Settling near VDD at ss_hot
-  The step that ends at VDD-0.1 V settled to 1.5 to 1.7 mV at ss_hot. Cause: the output PMOS
-  works in triode 0.1 V from the rail and the output stage gain collapses. A lower output
-  quiescent current (about 110 uA) keeps its VSD closer to saturation. Fix: stack diodes XM25 and
-  XM27 at 1/25 of the output devices.
+  * 26 um^2 NMOS and 36 um^2 PMOS pairs, 0.55 pF Miller capacitors and stack diodes at 1/25
+    (output quiescent current about 110 uA): settle_slow met at every corner and sfdr 65.1 dB
+    at tt, but sfdr 59.8 dB at ss_hot and 56.7 dB at ff_hot, settle_fast 11.6 mV at ff_hot and
+    1.6 mV at tt, wakeup 1.42 mV at tt, and the static SFDR under mismatch 59.0 dB. At ff_hot the
+    output gates sat 0.6 V from the rails, so the folding cascodes went into triode and the
+    follower had -9.5 mV of systematic offset wherever the PMOS pair led.
+  * The same with folding sources and cascodes twice as wide, 0.65 pF and 3.2 kohm: the ff_hot
+    offset fell to -1.6 mV and sfdr reached 61.7 to 67.2 dB, but the compensation zero moved
+    inside the loop at ss_cold (31 degrees, 158 MHz), so settle_fast missed there.
+  * The same with 2.7 kohm: stable everywhere, settle_slow missed only at ff_hot (10.6 mV) and
+    sfdr only at ss_hot (61.7 dB), but settle_fast missed at ff_cold (11.0 mV) and wakeup at
+    ss_cold (2.3 mV).
 
-Folding cascodes squeezed at ff_hot
-  With the lower quiescent current the output gates sit only 0.6 V from the rails at ff_hot, and
-  XM7, XM8 and XM9 fell into triode. The follower then had -9.5 mV of systematic offset wherever
-  the PMOS pair led, a static SFDR of 56 dB even without mismatch, and held errors over 10 mV.
-  Fix: folding sources and cascodes twice as wide, which brought the offset to -1.6 mV. The
-  larger X and Y nodes then needed 0.65 pF Miller capacitors and 2.7 kohm series resistors to
-  keep 55 degrees at ff_hot.
-
-Operating point of the whole circuit
-  Some runs still stopped with "trouble with node refd" or "iref" at the transient's operating
-  point, in gmin and source stepping. Fix: ``rshunt=1e12`` in the configuration's spice options,
-  which gives every node 1 pA/V to ground. It adds well under 1 nA to the power-down current.
+  These runs are in the whole ``signoff run`` of each variant. The smaller pairs with wide
+  folding devices are the most promising start for the next iteration.
 
 Slow transient runs
   The function bench took 61 s at tt. Cause: a 50 ps print step also caps ngspice's largest time

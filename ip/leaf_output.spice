@@ -1,18 +1,18 @@
 .subckt leaf_output VDD VSS X1 X2 Y1 Y2 OUT RANGE RANGEB EN ENB BPS BPC BPA BNC BNA BNF
 
 * TOP CURRENT SOURCES AND CASCODES
-XM5 X1 BPS VDD VDD sg13_hv_pmos w=240u l=2u ng=24 $ leg 200 uA above the 180 uA tail, wide for 0.3 V VDSsat at ff_hot
-XM6 X2 BPS VDD VDD sg13_hv_pmos w=240u l=2u ng=24 $ matches XM5
-XM5D BPS BPS VDD VDD sg13_hv_pmos w=6u l=2u $ 1/40 of XM5
-XM7 A BPC X1 VDD sg13_hv_pmos w=160u l=0.5u ng=16 $ cascode, wide because the output gate sits only 0.6 V below VDD at ff_hot
-XM8 C BPC X2 VDD sg13_hv_pmos w=160u l=0.5u ng=16 $ matches XM7
+XM5 X1 BPS VDD VDD sg13_hv_pmos w=120u l=2u ng=12 $ leg 200 uA above the 180 uA tail, long for matching
+XM6 X2 BPS VDD VDD sg13_hv_pmos w=120u l=2u ng=12 $ matches XM5
+XM5D BPS BPS VDD VDD sg13_hv_pmos w=3u l=2u $ 1/40 of XM5
+XM7 A BPC X1 VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ cascode
+XM8 C BPC X2 VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ matches XM7
 XMCP BPC BPC VDD VDD sg13_hv_pmos w=1u l=2.8u $ one VSG of XM7 plus 0.4 V below VDD
 
 * BOTTOM MIRROR AND CASCODES
-XM11 Y1 D VSS VSS sg13_hv_nmos w=80u l=2u ng=8 $ up to 290 uA with the PMOS pair, wide for headroom under node B
-XM12 Y2 D VSS VSS sg13_hv_nmos w=80u l=2u ng=8 $ matches XM11
-XM9 B BNC Y1 VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ cascode, wide as XM7
-XM10 D BNC Y2 VSS sg13_hv_nmos w=80u l=0.5u ng=8 $ matches XM9
+XM11 Y1 D VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ 200 uA, long for matching
+XM12 Y2 D VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ matches XM11
+XM9 B BNC Y1 VSS sg13_hv_nmos w=40u l=0.5u ng=4 $ cascode
+XM10 D BNC Y2 VSS sg13_hv_nmos w=40u l=0.5u ng=4 $ matches XM9
 XMCN BNC BNC VSS VSS sg13_hv_nmos w=1u l=6u $ one VGS of XM9 plus 0.4 V
 
 * CLASS-AB CONTROL
@@ -20,22 +20,22 @@ XM19 B BPA A VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ overdrive 1.2 times XMPO's set
 XM20 A BNA B VSS sg13_hv_nmos w=10u l=0.6u ng=2 $ same role for XMNO
 XM21 D BPA C VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ floating source, matches XM19
 XM22 C BNF D VSS sg13_hv_nmos w=10u l=0.6u ng=2 $ matches XM20, gate from its own stack since D sits one VGS of XM12 up
-XM25 P1 P1 VDD VDD sg13_hv_pmos w=8u l=0.5u $ XMPO at 1/25
+XM25 P1 P1 VDD VDD sg13_hv_pmos w=4u l=0.5u $ XMPO at 1/50
 XM26 BPA BPA P1 VDD sg13_hv_pmos w=1.1u l=0.5u $ XM19 at 1/18
-XM27 N1 N1 VSS VSS sg13_hv_nmos w=2.67u l=0.6u $ XMNO at 1/26
+XM27 N1 N1 VSS VSS sg13_hv_nmos w=1.33u l=0.6u $ XMNO at 1/53
 XM28 BNA BNA N1 VSS sg13_hv_nmos w=0.55u l=0.6u $ XM20 at 1/18
 XM29 N2 N2 VSS VSS sg13_hv_nmos w=1u l=2u $ XM12 at 1/40
 XM30 BNF BNF N2 VSS sg13_hv_nmos w=0.55u l=0.6u $ XM22 at 1/18
 
 * OUTPUT PAIR
-XMPO OUT A VDD VDD sg13_hv_pmos w=200u l=0.5u ng=20 $ about 110 uA quiescent at tt
-XMNO OUT B VSS VSS sg13_hv_nmos w=70u l=0.6u ng=7 $ matches XMPO's current
+XMPO OUT A VDD VDD sg13_hv_pmos w=200u l=0.5u ng=20 $ 150 uA quiescent, gm sets the output pole
+XMNO OUT B VSS VSS sg13_hv_nmos w=70u l=0.6u ng=7 $ 150 uA quiescent
 
 * MILLER CAPACITORS
-XCM1 OUT R1 cap_cmim w=20.8u l=20.8u $ 0.65 pF, cascoded, with the input pairs sets the loop near 55 MHz at tt
-XCM2 OUT R2 cap_cmim w=20.8u l=20.8u $ matches XCM1
-XRC1 R1 X1 VSS rppd w=0.5u l=5u $ about 2.7 kohm, damps the pole pair at the cascode node
-XRC2 R2 Y1 VSS rppd w=0.5u l=5u $ matches XRC1
+XCM1 OUT R1 cap_cmim w=17.3u l=17.3u $ 0.45 pF, cascoded, with the input pairs' gm sets the loop at 100 MHz
+XCM2 OUT R2 cap_cmim w=17.3u l=17.3u $ matches XCM1
+XRC1 R1 X1 VSS rppd w=0.5u l=3u $ about 1.6 kohm, damps the pole pair at the cascode node
+XRC2 R2 Y1 VSS rppd w=0.5u l=3u $ matches XRC1
 XCM3 M1 X1 cap_cmim w=14.1u l=14.1u $ second pair, slow range only
 XCM4 M2 Y1 cap_cmim w=14.1u l=14.1u
 XMS1 M1 RANGEB OUT VSS sg13_hv_nmos w=4u l=0.6u $ transmission gate, closed in the slow range
