@@ -1,5 +1,5 @@
 LEAF follower loop stability, loop broken at INN, both ranges
-* leaf_bias and leaf_amp come from the configuration
+.include ../ip/leaf_bias.spice
 
 .param fast=1
 .csparam supply={vdd}
