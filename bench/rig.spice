@@ -12,3 +12,9 @@ RGEN gen vin 100
 * DEVICE AND DAC LOAD
 XDUT vdd 0 vin vout clk range en iref leaf
 XLOAD vout 0 cap_cmim w=36.5u l=36.5u
+
+* LATCH IN TRACK
+* Every bench starts with CLK and EN high. The non-overlap latch is then in track, and these
+* guesses keep Newton's first iterations from the undecided state.
+.nodeset v(xdut.xclk.a)={vdd} v(xdut.xclk.b)=0 v(xdut.phi)={vdd} v(xdut.phib)=0
++ v(xdut.dum)=0 v(xdut.dumb)={vdd}
