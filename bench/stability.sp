@@ -1,4 +1,4 @@
-LEAF follower loop stability, loop broken at INN, both ranges
+LEAF follower loop stability, double injection at OUT, both ranges
 .include ../ip/leaf_bias.spice
 
 .param fast=1
@@ -14,57 +14,76 @@ XBIAS vdd 0 iref en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_bias
 XAMP vdd 0 inp inn out en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_amp
 XLOAD out 0 cap_cmim w=36.5u l=36.5u
 
-* LOOP BREAK
-* Closed at DC through the inductor, driven at AC through the capacitor.
-LBREAK out inn 1T
-CBREAK inn probe 1
-VPROBE probe 0 dc 0 ac 1
+* INJECTION AT OUT
+* The loop stays closed at DC, so OUT carries both the DAC load and the INN gates.
+VINJ inn out dc 0 ac 0
+IINJ 0 out dc 0 ac 0
 
 .control
 set num_threads=1
-save v(out) v(inn)
+save v(out) v(inn) i(VINJ)
 set pm_fast = 360
 set pm_slow = 360
 set spread_max = 0
-
-* MID-SUPPLY REFERENCE
-let level = supply/2
-alter VIN dc = $&level
-ac dec 50 100k 1G
-let gain_db = vdb(out) - vdb(inn)
-meas ac ugf when gain_db=0
-set ugf_mid = $&ugf
-destroy all
+let levels = floor((supply - 0.2)/0.05 + 0.5) + 1
 
 * FAST, THEN SLOW
-* Results are kept in control variables, which outlive each destroyed plot.
+* Index -1 is the mid-supply reference of the fast range. Results are kept in control variables,
+* which outlive each destroyed plot, and a measure that finds nothing leaves an undefined vector,
+* which stops the run with an error.
 foreach mode 1 0
   alterparam fast=$mode
   reset
-  let level = 0.1
-  while level < supply - 0.1 + 1e-6
+  let index = -$mode
+  while index < levels
+    if index < 0
+      let level = supply/2
+    else
+      let level = 0.1 + 0.05*index
+    end
     alter VIN dc = $&level
+
+    * voltage injection
+    alter VINJ acmag = 1
+    alter IINJ acmag = 0
     ac dec 50 100k 1G
-    let gain_db = vdb(out) - vdb(inn)
-    let phase_deg = 180/pi*cph(-v(out)/v(inn))
+    set voltage_plot = $curplot
+
+    * current injection
+    alter VINJ acmag = 0
+    alter IINJ acmag = 1
+    ac dec 50 100k 1G
+
+    * Middlebrook's combination of the two return ratios
+    let voltage_ratio = -{$voltage_plot}.v(out)/{$voltage_plot}.v(inn)
+    let through = -i(VINJ)
+    let current_ratio = (1 - through)/through
+    let loop = (voltage_ratio*current_ratio - 1)/(voltage_ratio + current_ratio + 2)
+    let gain_db = db(loop)
+    let phase_deg = 180/pi*cph(loop)
     meas ac ugf when gain_db=0
     meas ac phase_at_ugf find phase_deg when gain_db=0
     let margin = 180 + phase_at_ugf
-    if $mode = 1
-      if margin < $pm_fast
-        set pm_fast = $&margin
-      end
-      let spread = 100*abs(ugf/$ugf_mid - 1)
-      if spread > $spread_max
-        set spread_max = $&spread
-      end
+
+    if index < 0
+      set ugf_mid = $&ugf
     else
-      if margin < $pm_slow
-        set pm_slow = $&margin
+      if $mode = 1
+        if margin < $pm_fast
+          set pm_fast = $&margin
+        end
+        let spread = 100*abs(ugf/$ugf_mid - 1)
+        if spread > $spread_max
+          set spread_max = $&spread
+        end
+      else
+        if margin < $pm_slow
+          set pm_slow = $&margin
+        end
       end
     end
     destroy all
-    let level = level + 0.05
+    let index = index + 1
   end
 end
 
