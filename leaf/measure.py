@@ -1,13 +1,14 @@
 import argparse
 import os
 import sys
+from contextlib import contextmanager
 from pathlib import Path
 
 import numpy as np
 
 from leaf.linearity import measure_linearity
 from leaf.sampling import find_samples, select
-from leaf.settle import held_errors, pedestal, settle_errors, wakeup_error
+from leaf.settle import check_holds, held_errors, pedestal, settle_errors, steps, wakeup_error
 from leaf.spectrum import sfdr_db
 from leaf.wave import WaveError, read_wave
 
@@ -35,9 +36,11 @@ def parse(argv):
 
     add_kind(kinds, "function", "held error against the sampled input")
 
-    settle = add_kind(kinds, "settle", "settling error after the sampling edge")
+    settle = add_kind(kinds, "settle", "settling error, held error and kick after each step")
     settle.add_argument("--after-ns", type=float, required=True)
     settle.add_argument("--threshold-mv", type=float, default=10.0)
+    settle.add_argument("--long-file", required=True, help="the steps again with a long hold, in the run folder")
+    settle.add_argument("--long-hold-ns", type=float, required=True)
 
     wakeup = add_kind(kinds, "wakeup", "first sample after enable")
     wakeup.add_argument("--first-ns", type=float, default=1000.0)
@@ -52,47 +55,106 @@ def parse(argv):
     args = parser.parse_args(argv)
     if getattr(args, "skip", 0) < 0 or (getattr(args, "count", None) is not None and args.count < 1):
         parser.error("--skip must be 0 or more and --count 1 or more")
-    if getattr(args, "after_ns", 1.0) <= 0:
-        parser.error("--after-ns must be positive")
+    if getattr(args, "after_ns", 1.0) <= 0 or getattr(args, "long_hold_ns", 1.0) <= 0:
+        parser.error("--after-ns and --long-hold-ns must be positive")
     return args
 
 
+@contextmanager
+def reading(path):
+    """Names the file in any error found while it is read or measured."""
+    try:
+        yield
+    except WaveError as error:
+        raise WaveError(f"{path}: {error}") from None
+
+
+def sampled(path, name):
+    wave = read_wave(path)
+    node = wave.column(name)
+    return wave.time, node, find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), node)
+
+
+def long_hold(args, folder):
+    """Settling error of each sample of the long-hold file, against its held value."""
+    path = folder / args.long_file
+    with reading(path):
+        time, node, samples = sampled(path, args.node)
+        check_holds(samples, args.long_hold_ns * NS)
+        return samples, settle_errors(samples, time, node, args.after_ns * NS, args.threshold_mv * MV)
+
+
+def settle_log(found, long_samples, long_settling):
+    log = [
+        f"step {step.start:.3f} V to {step.level:.3f} V at {step.edge / NS:.1f} ns: held {step.held / MV:+.3f} mV,"
+        f" static {step.static / MV:+.3f} mV, kick {step.kick / MV:+.3f} mV, settling {step.settling / MV:.3f} mV"
+        for step in found
+    ]
+    log += [
+        f"long hold, step to {level:.3f} V at {edge / NS:.1f} ns: settling {value / MV:.3f} mV"
+        for level, edge, value in zip(long_samples.input, long_samples.edge, long_settling)
+    ]
+    return log
+
+
 def measure(args, folder):
+    """The figures and the lines for the run log."""
+    path = folder / args.file
     if args.kind == "linearity":
-        return measure_linearity(folder / args.file)
+        with reading(path):
+            return measure_linearity(path), []
 
-    wave = read_wave(folder / args.file)
-    time = wave.time
-    node = wave.column(args.node)
-    samples = find_samples(time, wave.column("v(clk)"), wave.column("v(gen)"), node)
-    samples = select(samples, args.skip, args.count)
+    with reading(path):
+        time, node, samples = sampled(path, args.node)
+        samples = select(samples, args.skip, args.count)
 
-    if args.kind == "function":
-        return {"held_error_mv": np.max(held_errors(samples)) / MV}
+        if args.kind == "function":
+            return {"held_error_mv": np.max(held_errors(samples)) / MV}, []
 
-    if args.kind == "settle":
-        errors = settle_errors(samples, time, node, args.after_ns * NS, args.threshold_mv * MV)
-        return {"error_mv": np.max(errors) / MV}
+        if args.kind == "wakeup":
+            error = wakeup_error(
+                samples, time, node, args.first_ns * NS, args.second_ns * NS, args.after_ns * NS, args.threshold_mv * MV
+            )
+            return {"error_mv": error / MV}, []
 
-    if args.kind == "wakeup":
-        error = wakeup_error(
-            samples, time, node, args.first_ns * NS, args.second_ns * NS, args.after_ns * NS, args.threshold_mv * MV
-        )
-        return {"error_mv": error / MV}
+        if args.kind == "sfdr":
+            return {"sfdr_db": sfdr_db(samples.held)}, []
 
-    if args.kind == "sfdr":
-        return {"sfdr_db": sfdr_db(samples.held)}
+        if args.kind == "pedestal":
+            step, residual = pedestal(samples)
+            figures = {
+                "pedestal_max_mv": np.max(np.abs(step)) / MV,
+                "pedestal_nonlin_mv": np.max(np.abs(residual)) / MV,
+            }
 
-    step, residual = pedestal(samples)
-    table = folder / "pedestal.csv"
+        if args.kind == "settle":
+            settling = settle_errors(samples, time, node, args.after_ns * NS, args.threshold_mv * MV)
+            found = steps(samples, settling)
+
+    if args.kind == "pedestal":
+        write_pedestal(folder / "pedestal.csv", samples.input, step)
+        return figures, []
+
+    # LONG HOLD
+    # A sample can settle to its value at the next rising edge while still moving, so the same
+    # steps are held longer and the larger error counts.
+    long_samples, long_settling = long_hold(args, folder)
+    figures = {
+        "error_mv": max(np.max(settling), np.max(long_settling)) / MV,
+        "held_mv": max(abs(step.held) for step in found) / MV,
+        "kick_mv": max(abs(step.kick) for step in found) / MV,
+    }
+    return figures, settle_log(found, long_samples, long_settling)
+
+
+def write_pedestal(table, levels, step):
     try:
         with open(table, "w") as out:
             out.write("input_v,pedestal_mv\n")
-            for level, value in zip(samples.input, step / MV):
+            for level, value in zip(levels, step / MV):
                 out.write(f"{level:.6f},{value:.4f}\n")
     except OSError as error:
         raise WaveError(f"cannot write {table} ({error.strerror})") from None
-    return {"pedestal_max_mv": np.max(np.abs(step)) / MV, "pedestal_nonlin_mv": np.max(np.abs(residual)) / MV}
 
 
 def main(argv=None):
@@ -104,10 +166,13 @@ def main(argv=None):
     folder = Path(where)
 
     try:
-        figures = measure(args, folder)
+        figures, log = measure(args, folder)
     except WaveError as error:
-        print(f"leaf.measure {args.kind}: {folder / args.file}: {error}", file=sys.stderr)
+        print(f"leaf.measure {args.kind}: {error}", file=sys.stderr)
         return 1
+
+    for line in log:
+        print(line)
 
     # fixed point, so that a small figure never reads as a missing unit prefix
     for name, value in figures.items():

@@ -13,12 +13,14 @@ class Samples:
     release: np.ndarray  # next rising edge, s
     input: np.ndarray  # generator at the edge, V
     held: np.ndarray  # node at the release, V
+    start: np.ndarray = None  # generator at the sample's previous edge, nan for the first, V
 
     def __len__(self):
         return len(self.edge)
 
     def take(self, index):
-        return Samples(self.edge[index], self.release[index], self.input[index], self.held[index])
+        start = None if self.start is None else self.start[index]
+        return Samples(self.edge[index], self.release[index], self.input[index], self.held[index], start)
 
 
 def clock_edges(time, clock):
@@ -60,7 +62,9 @@ def find_samples(time, clock, generator, node):
 
     edge = falling[complete]
     release = rising[following[complete]]
-    return Samples(edge, release, np.interp(edge, time, generator), np.interp(release, time, node))
+    level = np.interp(edge, time, generator)
+    start = np.concatenate(([np.nan], level[:-1]))
+    return Samples(edge, release, level, np.interp(release, time, node), start)
 
 
 def select(samples, skip=0, count=None):

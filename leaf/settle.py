@@ -1,6 +1,11 @@
+from dataclasses import dataclass
+
 import numpy as np
 
 from leaf.wave import WaveError
+
+LEVEL_TOLERANCE = 1e-3  # V, inputs closer than this are the same level
+HOLD_TOLERANCE = 0.02  # of the long hold
 
 
 def held_errors(samples):
@@ -22,6 +27,63 @@ def settle_errors(samples, time, node, after, threshold=10e-3):
     held_error = held_errors(samples)
     settling = np.abs(np.interp(at, time, node) - samples.held)
     return np.where(held_error > threshold, held_error, settling)
+
+
+def check_holds(samples, hold):
+    length = samples.release - samples.edge
+    wrong = np.nonzero(np.abs(length - hold) > HOLD_TOLERANCE * hold)[0]
+    if len(wrong):
+        first = wrong[0]
+        raise WaveError(
+            f"sample at {samples.edge[first] * 1e9:.1f} ns is held for {length[first] * 1e9:.1f} ns,"
+            f" not the long hold of {hold * 1e9:g} ns"
+        )
+
+
+@dataclass
+class Step:
+    edge: float  # s
+    start: float  # input at the edge before, V
+    level: float  # input at this edge, V
+    held: float  # held value minus input, V
+    static: float  # the same of the first later sample at this level with no step, V
+    settling: float  # V
+
+    @property
+    def kick(self):
+        return self.held - self.static
+
+
+def steps(samples, settling):
+    """Every sample whose input moved since the edge before, with its kick on the held value."""
+    if samples.start is None:
+        raise WaveError("the samples carry no previous input")
+    error = samples.held - samples.input
+    moved = np.abs(samples.input - samples.start) > LEVEL_TOLERANCE
+    still = np.abs(samples.input - samples.start) <= LEVEL_TOLERANCE  # the first sample is neither
+
+    found = []
+    for index in np.nonzero(moved)[0]:
+        same = np.abs(samples.input - samples.input[index]) <= LEVEL_TOLERANCE
+        later = np.nonzero(still & same & (np.arange(len(samples)) > index))[0]
+        if not len(later):
+            raise WaveError(
+                f"the step to {samples.input[index]:.3f} V at {samples.edge[index] * 1e9:.1f} ns"
+                " has no later sample at that level without a step"
+            )
+        found.append(
+            Step(
+                samples.edge[index],
+                samples.start[index],
+                samples.input[index],
+                error[index],
+                error[later[0]],
+                settling[index],
+            )
+        )
+    if not found:
+        raise WaveError("no step: every sample has the input of the one before")
+    return found
 
 
 def first_after(samples, moment):

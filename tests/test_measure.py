@@ -18,14 +18,15 @@ def run(*args, folder=CASES):
     )
 
 
-def test_figures_from_file():
-    # held 3 mV over and 5 mV under the input, 0.5 and 2.0 mV left 40 ns after the edges
-    function = run("function", "--file", "two_samples.txt")
-    settle = run("settle", "--after-ns", "40", "--file", "two_samples.txt")
+SETTLE = ["settle", "--after-ns", "40", "--long-file", "long.txt", "--long-hold-ns", "1000"]
 
-    assert function.returncode == 0 and settle.returncode == 0
+
+def test_figures_from_file():
+    # held 3 mV over and 5 mV under the input
+    function = run("function", "--file", "two_samples.txt")
+
+    assert function.returncode == 0
     assert function.stdout == "held_error_mv = 5.0000\n"
-    assert settle.stdout == "error_mv = 2.0000\n"
 
 
 @pytest.mark.parametrize(
@@ -42,7 +43,7 @@ def test_figures_from_file():
     ],
 )
 def test_bad_file_fails(case, message):
-    result = run("settle", "--after-ns", "40", "--file", case)
+    result = run(*SETTLE, "--file", case)
 
     assert result.returncode != 0
     assert result.stdout == ""
@@ -54,7 +55,7 @@ def test_bad_file_fails(case, message):
     "args, message",
     [
         (["sfdr"], "2 samples, 10 skipped, 128 needed"),
-        (["settle", "--after-ns", "55"], "past the next rising edge"),
+        ([*SETTLE[:2], "55", *SETTLE[3:]], "past the next rising edge"),
         (["wakeup"], "no sample after 1000 ns"),
         (["pedestal"], "at least 3 needed"),
     ],
@@ -67,25 +68,26 @@ def test_waveform_short_of_measurement_fails(args, message):
     assert message in result.stderr
 
 
-def write_samples(path, inputs, helds, late=None, node="v(vout)"):
-    """Piecewise-linear record, 100 ns per sample, clock falling at 50 ns and rising at 99.5 ns.
+def write_samples(path, inputs, helds, late=None, node="v(vout)", hold=50e-9):
+    """Piecewise-linear record, clock falling 50 ns into each sample and rising hold - 0.5 ns later.
 
     late gives each output 40 ns after its edge, less its held value.
     """
     late = late or [0.0] * len(inputs)
     rows = []
     previous = helds[0]
-    for k, (level, held, left) in enumerate(zip(inputs, helds, late)):
-        start = k * 100e-9
+    start = 0.0
+    for level, held, left in zip(inputs, helds, late):
         rows += [
             (start, 3.3, level, previous),
             (start + 49e-9, 3.3, level, level),
             (start + 51e-9, 0.0, level, held + left),
             (start + 90e-9, 0.0, level, held + left),
-            (start + 99e-9, 0.0, level, held),
+            (start + 49e-9 + hold, 0.0, level, held),
         ]
         previous = held
-    rows.append((len(inputs) * 100e-9, 3.3, inputs[-1], previous))
+        start += 50e-9 + hold
+    rows.append((start, 3.3, inputs[-1], previous))
 
     lines = [f"time v(clk) v(gen) {node}"] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -114,17 +116,67 @@ def test_pedestal_of_quadratic(tmp_path, slope, curve):
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_of_file_in_either_order(tmp_path, order):
+def test_worst_held_error_in_either_order(tmp_path, order):
     inputs = [1.0, 2.0, 1.5][::order]
     helds = [1.004, 1.999, 1.5][::order]
-    late = [0.3e-3, -1.2e-3, 0.0][::order]
-    write_samples(tmp_path / "wave.txt", inputs, helds, late)
+    write_samples(tmp_path / "wave.txt", inputs, helds)
 
     function = run("function", folder=tmp_path)
-    settle = run("settle", "--after-ns", "40", folder=tmp_path)
 
     assert function.stdout == "held_error_mv = 4.0000\n"
-    assert settle.stdout == "error_mv = 1.2000\n"
+
+
+# Each block is a step to a level and a sample at that level with no step: the input, the held
+# errors of the two samples and the settling error left 40 ns after the step's edge.
+UP = (2.0, 8e-3, 1e-3, 0.3e-3)  # kick +7 mV
+DOWN = (1.0, -9e-3, -5e-3, -1.2e-3)  # kick -4 mV
+
+
+def write_steps(path, blocks):
+    inputs = [blocks[-1][0]]
+    helds = [blocks[-1][0]]
+    late = [0.0]
+    for level, held, static, left in blocks:
+        inputs += [level, level]
+        helds += [level + held, level + static]
+        late += [left, 0.0]
+    write_samples(path, inputs, helds, late)
+
+
+@pytest.mark.parametrize("blocks", [(UP, DOWN), (DOWN, UP)])
+@pytest.mark.parametrize("long_late, error", [((0.8e-3, -0.5e-3), 1.2), ((0.5e-3, -2.5e-3), 2.5)])
+def test_settle_figures_in_either_order(tmp_path, blocks, long_late, error):
+    write_steps(tmp_path / "wave.txt", blocks)
+    write_samples(tmp_path / "long.txt", [2.0, 1.0], [2.0, 1.0], list(long_late), hold=1000e-9)
+
+    result = run(*SETTLE, "--skip", "1", folder=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    assert lines[-3:] == [f"error_mv = {error:.4f}", "held_mv = 9.0000", "kick_mv = 7.0000"]
+    assert "step 1.000 V to 2.000 V at " in result.stdout and "kick +7.000 mV" in result.stdout
+    assert "step 2.000 V to 1.000 V at " in result.stdout and "kick -4.000 mV" in result.stdout
+    assert len(lines) == 3 + 2 + 2
+
+
+@pytest.mark.parametrize(
+    "long_name, hold, message",
+    [
+        ("absent.txt", 1000e-9, "absent.txt: no such file"),
+        ("garbled.txt", 1000e-9, "garbled.txt: line 5: '1.0035e+0#' is not a number"),
+        ("long.txt", 500e-9, "long.txt: sample at 50.0 ns is held for 499.5 ns, not the long hold of 1000 ns"),
+    ],
+)
+def test_bad_long_hold_fails(tmp_path, long_name, hold, message):
+    write_steps(tmp_path / "wave.txt", (UP, DOWN))
+    write_samples(tmp_path / "long.txt", [2.0, 1.0], [2.0, 1.0], hold=hold)
+    (tmp_path / "garbled.txt").write_text((CASES / "garbled.txt").read_text())
+
+    result = run("settle", "--after-ns", "40", "--long-file", long_name, "--long-hold-ns", "1000", folder=tmp_path)
+
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
 
 
 def test_signoff_dir_is_read(tmp_path):

@@ -2,10 +2,12 @@ import numpy as np
 import pytest
 
 from leaf.sampling import Samples, find_samples
-from leaf.settle import held_errors, pedestal, settle_errors, wakeup_error
+from leaf.settle import check_holds, held_errors, pedestal, settle_errors, steps, wakeup_error
 from leaf.wave import WaveError
 
 PERIOD = 100e-9
+TRACK = 50e-9
+HOLD = 50e-9
 LEAD = 10e-9  # step arrives this long before the sampling edge
 BASE = 0.65
 TAU_1MV = 6.813e-9  # 2 V step, 1.0 mV from the held value 40 ns after the edge
@@ -15,25 +17,31 @@ def exponential(tau, offset=0.0):
     return lambda dt, start, final: final + offset + (start - final - offset) * np.exp(-dt / tau)
 
 
-def record(levels, responses, dt=0.05e-9):
-    """Clock, generator and output of one step per period, sampled at the falling clock edges."""
-    count = len(levels)
-    time = np.arange(0.0, count * PERIOD + 10e-9, dt)
+def record(levels, responses, holds=None, dt=0.05e-9):
+    """Clock, generator and output of one step per sample, sampled at the falling clock edges.
+
+    Each sample tracks for 50 ns and is held for its entry in holds (50 ns unless given).
+    """
+    holds = holds or [HOLD] * len(levels)
+    falls = []
+    rise = 0.0
+    for hold in holds:
+        falls.append(rise + TRACK)
+        rise = falls[-1] + hold
+    time = np.arange(0.0, rise + 10e-9, dt)
 
     # CLOCK
     corners = [(0.0, 3.3)]
-    for k in range(count):
-        fall = k * PERIOD + PERIOD / 2
-        rise = (k + 1) * PERIOD
-        corners += [(fall - 0.5e-9, 3.3), (fall + 0.5e-9, 0.0), (rise - 0.5e-9, 0.0), (rise + 0.5e-9, 3.3)]
+    for fall, hold in zip(falls, holds):
+        corners += [(fall - 0.5e-9, 3.3), (fall + 0.5e-9, 0.0), (fall + hold - 0.5e-9, 0.0), (fall + hold + 0.5e-9, 3.3)]
     clock = np.interp(time, *zip(*corners))
 
     # GENERATOR AND OUTPUT
     generator = np.full_like(time, BASE)
     node = np.full_like(time, BASE)
     start = BASE
-    for k, (level, response) in enumerate(zip(levels, responses)):
-        arrival = k * PERIOD + PERIOD / 2 - LEAD
+    for fall, level, response in zip(falls, levels, responses):
+        arrival = fall - LEAD
         after = time >= arrival
         generator[after] = level
         node[after] = response(time[after] - arrival, start, level)
@@ -41,8 +49,8 @@ def record(levels, responses, dt=0.05e-9):
     return time, clock, generator, node
 
 
-def measure(levels, responses, after=40e-9, **options):
-    time, clock, generator, node = record(levels, responses)
+def measure(levels, responses, after=40e-9, holds=None, **options):
+    time, clock, generator, node = record(levels, responses, holds)
     samples = find_samples(time, clock, generator, node)
     return settle_errors(samples, time, node, after, **options)
 
@@ -104,13 +112,22 @@ def test_slow_tail_against_held_value():
     assert errors[0] == pytest.approx(5e-3 * (np.exp(-0.4) - np.exp(-0.5)), rel=0.02)
 
 
-# Listed miss: the tail is 3.4 mV from its end value 40 ns after the edge, but the figure compares
-# with the held value at the next rising edge and reads 0.3 mV.
-@pytest.mark.xfail(strict=True, reason="a 5 mV, 100 ns tail reads 0.3 mV against the held value")
 def test_slow_tail_reads_as_failing():
-    errors = measure([2.65], [slow_tail])
+    # held for 1 us, the tail is compared with its end value, 3.35 mV away 40 ns after the edge
+    errors = measure([2.65, 2.65], [slow_tail] * 2, holds=[HOLD, 1e-6])
 
-    assert errors[0] > 1.4e-3
+    assert errors[0] == pytest.approx(0.3e-3, abs=0.02e-3)
+    assert errors[1] == pytest.approx(5e-3 * (np.exp(-0.4) - np.exp(-10.0)), rel=0.02)
+    assert errors[1] > 1.4e-3
+
+
+def test_long_hold_checked():
+    time, clock, generator, node = record([2.65, 0.65], [exponential(2e-9)] * 2, holds=[1e-6, 1.05e-6])
+    samples = find_samples(time, clock, generator, node)
+
+    check_holds(samples.take([0]), 1e-6)
+    with pytest.raises(WaveError, match="held for 1050.0 ns, not the long hold of 1000 ns"):
+        check_holds(samples, 1e-6)
 
 
 def test_settled_to_wrong_value_fails():
@@ -138,6 +155,49 @@ def test_held_error_worst_in_either_order(offsets):
     samples = find_samples(time, clock, generator, node)
 
     assert np.max(held_errors(samples)) == pytest.approx(7e-3, rel=1e-3)
+
+
+# STEPS AND KICK
+def step_record(levels, offsets):
+    """Samples whose outputs settle to the input plus an offset each, with their steps."""
+    responses = [exponential(2e-9, offset) for offset in offsets]
+    time, clock, generator, node = record(levels, responses)
+    samples = find_samples(time, clock, generator, node)
+    return steps(samples, settle_errors(samples, time, node, 40e-9))
+
+
+def test_kick_against_static_sample():
+    found = step_record([BASE, 2.65, 2.65], [0.0, 6e-3, 2e-3])
+
+    assert len(found) == 1
+    assert found[0].start == pytest.approx(BASE)
+    assert found[0].level == pytest.approx(2.65)
+    assert found[0].edge == pytest.approx(150e-9, abs=1e-12)
+    assert found[0].held == pytest.approx(6e-3, abs=1e-6)
+    assert found[0].static == pytest.approx(2e-3, abs=1e-6)
+    assert found[0].kick == pytest.approx(4e-3, abs=1e-6)
+
+
+def test_kick_from_first_later_static_sample():
+    # the step at 550 ns is read against the static sample after it (8 - 4), not the earlier
+    # one (8 - 1) or the last (8 - 9)
+    levels = [BASE, 2.65, 2.65, 0.65, 0.65, 2.65, 2.65, 2.65]
+    offsets = [0.0, 3e-3, 1e-3, -2e-3, -5e-3, 8e-3, 4e-3, 9e-3]
+    found = step_record(levels, offsets)
+
+    assert [step.level for step in found] == pytest.approx([2.65, 0.65, 2.65])
+    assert [step.start for step in found] == pytest.approx([0.65, 2.65, 0.65])
+    assert [step.kick for step in found] == pytest.approx([2e-3, 3e-3, 4e-3], abs=1e-6)
+
+
+def test_step_without_static_sample_fails():
+    with pytest.raises(WaveError, match="step to 0.650 V at 350.0 ns has no later sample at that level"):
+        step_record([BASE, 2.65, 2.65, 0.65, 2.65, 2.65], [0.0, 1e-3, 1e-3, 1e-3, 1e-3, 1e-3])
+
+
+def test_record_without_step_fails():
+    with pytest.raises(WaveError, match="no step"):
+        step_record([BASE, BASE, BASE], [0.0, 1e-3, 1e-3])
 
 
 # WAKEUP
