@@ -117,3 +117,30 @@ Measurement defaults shared between kinds
 Comments in waveform files
   numpy's ``loadtxt`` treats ``#`` as a comment, so a garbled value such as ``1.0035e+0#`` read as
   a number. Fix: ``comments=None`` and a row-by-row check that names the bad line.
+
+Slow tail from the cascode gate line
+  With the long hold added to the settle benches, settle_fast read 3.80 mV at ss_hot (the normal
+  hold had read 1.38 mV): the output was still 2 to 4 mV from its final value 40 ns after the edge
+  and settled with a time constant of about 20 ns. Cause: during a step the folding nodes X1 and X2
+  move together by about 0.1 V and kick the PMOS cascode gate line (BP3) by 165 mV through the
+  cascodes' gates; the line, fed with 5 uA into a 1u/2.8u diode, came back in tens of ns, and the
+  Miller capacitor on X1 alone turned the common-mode recovery into a differential error. The
+  steering reference REF (82 kohm behind a few pF of steering gates) was kicked by 300 mV and
+  came back with a time constant near 150 ns. Fix: the BP3 line at 20 uA with a diode four times
+  as wide (same VSG), and the REF divider at 40 uA (41 kohm each). settle_fast at ss_hot
+  0.50 mV with the line alone, 0.30 mV with both (schematic, ``signoff sim signoff/leaf.toml
+  settle_fast --corner ss_hot``). Shorter steering devices (L 0.6 and 0.5 um) cut REF's kick too,
+  but moved the pairs' handover to mid-supply and raised ugf_spread at tt from 26 to 63 %, so the
+  steering devices kept their lengths. At tt the step that ends at 2.1 V, where the pairs hand
+  over, still read 2.0 mV: REF, kicked by 195 mV, had come back only to 59 mV 40 ns after the
+  edge. Fix: a second divider of 11 kohm resistors, switched in by RANGE and EN, so that REF has
+  10 kohm behind it in the fast range (0.48 mV at tt; idd_fast 1.19 mA, idd_slow unchanged at
+  0.17 mA, ``signoff sim signoff/leaf.toml supply --corner tt``).
+
+Phase margin where the pairs hand over
+  The loop gain measured at OUT by double injection gave pm_fast 53.1 degrees at ff_hot (the break
+  at INN had read 55.6): the least margin sits at 1.8 to 1.95 V, where both pairs conduct and the
+  common-mode current of the pairs reaches the output through the mirror, not in the NMOS region
+  where the unity-gain frequency is highest. A smaller NMOS tail (28 um, 140 uA) gave 54.9 degrees
+  and a Miller resistor of 2.1 kohm 55.6. Fix: Miller capacitors of 0.54 pF (19 um square): 61.5
+  degrees at ff_hot, 70.3 at ff_cold, settle_fast 0.39 mV at ss_hot.

@@ -2,7 +2,7 @@
 .include leaf_output.spice
 
 .subckt leaf_amp VDD VSS INP INN OUT EN RANGE BP1 BP2 BP3 BP4 BN1 BN2 BN3 BN4
-XIN VDD VSS INP INN X1 X2 Y1 Y2 BN1 BP1 EN ENB leaf_input
+XIN VDD VSS INP INN X1 X2 Y1 Y2 BN1 BP1 EN ENB RANGE RANGEB leaf_input
 XOUT VDD VSS X1 X2 Y1 Y2 OUT RANGE RANGEB EN ENB BP2 BP3 BP4 BN2 BN3 BN4 leaf_output
 
 * CONTROL INVERTERS

@@ -42,8 +42,8 @@ XMBP1 BP1S NG VSS VSS sg13_hv_nmos w=8u l=2u ng=8 $ copy of XMNREF
 XMBP1C BP1 VCN BP1S VSS sg13_hv_nmos w=5u l=1u ng=8 $ copy of XMNREFC
 XMBP2 BP2S NG VSS VSS sg13_hv_nmos w=8u l=2u ng=8 $ copy of XMNREF
 XMBP2C BP2 VCN BP2S VSS sg13_hv_nmos w=5u l=1u ng=8 $ copy of XMNREFC
-XMBP3 BP3S NG VSS VSS sg13_hv_nmos w=8u l=2u ng=8 $ copy of XMNREF
-XMBP3C BP3 VCN BP3S VSS sg13_hv_nmos w=5u l=1u ng=8 $ copy of XMNREFC
+XMBP3 BP3S NG VSS VSS sg13_hv_nmos w=32u l=2u ng=32 $ four copies of XMNREF, 20 uA: the cascode gate line recovers in ns from the folding nodes' kick
+XMBP3C BP3 VCN BP3S VSS sg13_hv_nmos w=20u l=1u ng=32 $ four copies of XMNREFC
 XMBP4 BP4S NG VSS VSS sg13_hv_nmos w=8u l=2u ng=8 $ copy of XMNREF
 XMBP4C BP4 VCN BP4S VSS sg13_hv_nmos w=5u l=1u ng=8 $ copy of XMNREFC
 

@@ -1,4 +1,4 @@
-.subckt leaf_input VDD VSS INP INN X1 X2 Y1 Y2 BN BP EN ENB
+.subckt leaf_input VDD VSS INP INN X1 X2 Y1 Y2 BN BP EN ENB RANGE RANGEB
 
 * NMOS INPUT PAIR AND STEERING PAIR
 XMN1 X1 INP TN VSS sg13_hv_nmos w=30u l=2.2u ng=3 $ 66 um^2 for the NMOS-PMOS offset step, gm/ID near 9 at Io/2
@@ -17,9 +17,18 @@ XMP5 TP BP VDD VDD sg13_hv_pmos w=72u l=2u ng=8 $ tail 4*Io, 36 times XMP6
 XMP6 BP BP VDD VDD sg13_hv_pmos w=2u l=2u $ takes BP, 5 uA
 
 * STEERING REFERENCE AT MID-SUPPLY
-XR1 VDD REF VSS rhigh w=0.5u l=56u $ 165 kohm, 10 uA
-XR2 REF RB VSS rhigh w=0.5u l=56u $ matches XR1
+XR1 VDD REF VSS rhigh w=0.5u l=14u $ 41 kohm, 40 uA: REF recovers in ns when the steering gates kick it
+XR2 REF RB VSS rhigh w=0.5u l=14u $ matches XR1
 XMR RB EN VSS VSS sg13_hv_nmos w=2u l=0.6u $ opens the divider in power-down
+* A step moves TN and TP by up to 0.7 V and kicks REF through the steering gates (about 2.5 pF)
+* by 0.2 to 0.3 V. In the fast range REF must be back within a few mV 50 ns later, so a second
+* divider (10 kohm Thevenin, tau near 25 ns) is switched in; the slow range has 400 ns and keeps
+* the 41 kohm one alone.
+XMRT RT RANGEB VDD VDD sg13_hv_pmos w=16u l=0.5u $ fast range only, 0.1 kohm against 11 kohm
+XR3 RT REF VSS rhigh w=1u l=7.5u $ 11 kohm, 150 uA in the fast range
+XR4 REF RF VSS rhigh w=1u l=7.5u $ matches XR3
+XMRF RF RANGE RS VSS sg13_hv_nmos w=8u l=0.6u $ fast range only
+XMRE RS EN VSS VSS sg13_hv_nmos w=8u l=0.6u $ open in power-down
 
 * POWER-DOWN CLAMPS
 XMC1 BN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u

@@ -6,7 +6,7 @@ XM6 X2 BPS VDD VDD sg13_hv_pmos w=120u l=2u ng=12 $ matches XM5
 XM5D BPS BPS VDD VDD sg13_hv_pmos w=3u l=2u $ 1/40 of XM5
 XM7 A BPC X1 VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ cascode
 XM8 C BPC X2 VDD sg13_hv_pmos w=80u l=0.5u ng=8 $ matches XM7
-XMCP BPC BPC VDD VDD sg13_hv_pmos w=1u l=2.8u $ one VSG of XM7 plus 0.4 V below VDD
+XMCP BPC BPC VDD VDD sg13_hv_pmos w=4u l=2.8u ng=4 $ 20 uA, one VSG of XM7 plus 0.4 V below VDD; gm 4x for the line's recovery
 
 * BOTTOM MIRROR AND CASCODES
 XM11 Y1 D VSS VSS sg13_hv_nmos w=40u l=2u ng=4 $ 200 uA, long for matching
@@ -32,8 +32,8 @@ XMPO OUT A VDD VDD sg13_hv_pmos w=200u l=0.5u ng=20 $ 150 uA quiescent, gm sets 
 XMNO OUT B VSS VSS sg13_hv_nmos w=70u l=0.6u ng=7 $ 150 uA quiescent
 
 * MILLER CAPACITORS
-XCM1 OUT R1 cap_cmim w=17.3u l=17.3u $ 0.45 pF, cascoded, with the input pairs' gm sets the loop at 100 MHz
-XCM2 OUT R2 cap_cmim w=17.3u l=17.3u $ matches XCM1
+XCM1 OUT R1 cap_cmim w=19u l=19u $ 0.54 pF, cascoded: 60 degrees of loop margin where the pairs hand over at ff_hot
+XCM2 OUT R2 cap_cmim w=19u l=19u $ matches XCM1
 XRC1 R1 X1 VSS rppd w=0.5u l=3u $ about 1.6 kohm, damps the pole pair at the cascode node
 XRC2 R2 Y1 VSS rppd w=0.5u l=3u $ matches XRC1
 XCM3 M1 X1 cap_cmim w=14.1u l=14.1u $ second pair, slow range only
