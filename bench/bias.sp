@@ -75,9 +75,10 @@ meas tran vdd_fast avg i(vdd) from=3.6u to=3.8u
 meas tran vdd_slow avg i(vdd) from=5.6u to=5.8u
 meas tran enable_edge when v(en)=$supply/2 rise=1
 
-let fast = vector(10)
-let slow = vector(10)
-let wake = vector(10)
+* Entries 0 to 3 are the BP outputs and 4 to 7 the BN outputs.
+let fast = vector(8)
+let slow = vector(8)
+let wake = vector(8)
 let index = 0
 foreach output vbp1 vbp2 vbp3 vbp4 vbn1 vbn2 vbn3 vbn4
   meas tran fast_$output avg i($output) from=3.6u to=3.8u
@@ -91,17 +92,17 @@ foreach output vbp1 vbp2 vbp3 vbp4 vbn1 vbn2 vbn3 vbn4
 end
 
 * FIGURES
-let sinks = fast[0,5]
-let sources = fast[6,9]
+let sinks = fast[0,3]
+let sources = fast[4,7]
 let ibp_fast_ua = 1e6 * fast[0]
-let ibn_fast_ua = 1e6 * fast[6]
+let ibn_fast_ua = 1e6 * fast[4]
 let ibp_slow_ua = 1e6 * slow[0]
-let ibn_slow_ua = 1e6 * slow[6]
+let ibn_slow_ua = 1e6 * slow[4]
 let ibp_spread_pct = 100 * (vecmax(sinks) - vecmin(sinks)) / mean(sinks)
 let ibn_spread_pct = 100 * (vecmax(sources) - vecmin(sources)) / mean(sources)
 let wake_ns = 1e9 * vecmax(wake)
-let idd_bias_fast_ua = -1e6 * (vdd_fast + 10 * mean(fast))
-let idd_bias_slow_ua = -1e6 * (vdd_slow + 10 * mean(slow))
+let idd_bias_fast_ua = -1e6 * (vdd_fast + 8 * mean(fast))
+let idd_bias_slow_ua = -1e6 * (vdd_slow + 8 * mean(slow))
 let ipd_ua = -1e6 * ipd
 
 echo "ibp_fast_ua = $&ibp_fast_ua"
