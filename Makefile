@@ -3,8 +3,11 @@ SIGNOFF ?= signoff
 CONFIG := signoff/leaf.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+OUTSIDE := signoff/outside/leaf_outside.toml
+CROSSINGS := sf fs ff_hot_3v0 ss_cold_3v6 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
+CROSSING_BENCHES := bias switch stability function
 
-.PHONY: setup main test pytest signoff tables rebuilt-tables switch bias
+.PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -38,3 +41,42 @@ rebuilt-tables:
 # block benches without a row, one corner after another
 switch bias:
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; done
+
+# RUNS OUTSIDE CI
+# Each records its figures in doc/, misses too, and fails only where a run could not be made.
+
+# shortest bench of each block at the corner crossings, one crossing after another
+crossings: setup
+	@mkdir -p build/crossings
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+		echo "signoff sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $$corner"; \
+		$(SIGNOFF) sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner \
+			> build/crossings/$$corner.log 2>&1 || status=1; \
+		cat build/crossings/$$corner.log; \
+	done; \
+	$(PYTHON) -m leaf.crossings --folder build/crossings --output doc/crossings.rst \
+		--benches $(CROSSING_BENCHES) --corners $(CROSSINGS) || status=1; \
+	exit $$status
+
+# the models' safe-operating-area warnings over a whole run at ff_cold
+swsoa: setup
+	@mkdir -p build
+	$(SIGNOFF) sim $(OUTSIDE) swsoa --corner ff_cold -j 1 --out build/swsoa > build/swsoa.log 2>&1; \
+		status=$$?; cat build/swsoa.log; \
+		$(PYTHON) -m leaf.soa report --file build/swsoa/spec/swsoa/ff_cold/soa.csv --output doc/swsoa.rst \
+			|| status=1; \
+		exit $$status
+
+# the offset bench on 300 mismatch samples, beside the 30 that CI runs
+offset300: setup
+	@mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) offset -j 2 --out build/offset30 > build/offset30.log 2>&1; \
+		status=$$?; cat build/offset30.log; \
+		$(SIGNOFF) sim $(CONFIG) offset --samples 300 -j 2 --out build/offset300 > build/offset300.log 2>&1 \
+			|| status=1; \
+		cat build/offset300.log; \
+		$(PYTHON) -m leaf.mismatch --output doc/offset300.rst \
+			--run 30 build/offset30 build/offset30.log --run 300 build/offset300 build/offset300.log \
+			|| status=1; \
+		exit $$status
