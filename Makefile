@@ -43,21 +43,20 @@ switch bias:
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 # RUNS OUTSIDE CI
-# Each records its figures in doc/, misses too, and fails only where a run could not be made.
+# Each records its figures in doc/, misses too. signoff sim also exits non-zero on a missed row, so
+# its status is not used; the record fails where a bench printed an error or left no figures.
 
 # shortest bench of each block at the corner crossings, one crossing after another
 crossings: setup
 	@mkdir -p build/crossings
-	@status=0; \
-	for corner in $(CROSSINGS); do \
+	@for corner in $(CROSSINGS); do \
 		echo "signoff sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $$corner"; \
 		$(SIGNOFF) sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner \
-			> build/crossings/$$corner.log 2>&1 || status=1; \
+			> build/crossings/$$corner.log 2>&1; \
 		cat build/crossings/$$corner.log; \
-	done; \
+	done
 	$(PYTHON) -m leaf.crossings --folder build/crossings --output doc/crossings.rst \
-		--benches $(CROSSING_BENCHES) --corners $(CROSSINGS) || status=1; \
-	exit $$status
+		--benches $(CROSSING_BENCHES) --corners $(CROSSINGS)
 
 # the models' safe-operating-area warnings over a whole run at ff_cold
 swsoa: setup
@@ -71,12 +70,8 @@ swsoa: setup
 # the offset bench on 300 mismatch samples, beside the 30 that CI runs
 offset300: setup
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) offset -j 2 --out build/offset30 > build/offset30.log 2>&1; \
-		status=$$?; cat build/offset30.log; \
-		$(SIGNOFF) sim $(CONFIG) offset --samples 300 -j 2 --out build/offset300 > build/offset300.log 2>&1 \
-			|| status=1; \
-		cat build/offset300.log; \
-		$(PYTHON) -m leaf.mismatch --output doc/offset300.rst \
-			--run 30 build/offset30 build/offset30.log --run 300 build/offset300 build/offset300.log \
-			|| status=1; \
-		exit $$status
+	$(SIGNOFF) sim $(CONFIG) offset -j 2 --out build/offset30 > build/offset30.log 2>&1; cat build/offset30.log
+	$(SIGNOFF) sim $(CONFIG) offset --samples 300 -j 2 --out build/offset300 > build/offset300.log 2>&1; \
+		cat build/offset300.log
+	$(PYTHON) -m leaf.mismatch --output doc/offset300.rst \
+		--run 30 build/offset30 build/offset30.log --run 300 build/offset300 build/offset300.log

@@ -4,7 +4,8 @@
 
 * SOA WARNINGS
 * The kit's hv models carry VGS_MAX and the other limits but switch their check off with SWSOA = 0.
-* This later definition turns it on. The check prints a line at every model evaluation over a limit.
+* This later definition turns it on. The check prints a line at every model evaluation over a limit,
+* Newton iterations included.
 .param SWSOA=1
 .option warn=1
 
@@ -30,24 +31,11 @@ VGEN gen 0 pulse({lo} {hi} 85n 1n 1n 134n 270n)
 set num_threads=1
 save v(clk) v(range) v(en) v(vin) v(vout)
 
-* MARKS
-* The model's warnings carry no time, so the run stops every 10 ns and prints a mark. A warning
-* printed after the mark for T was raised after T and at or before the next mark. An integer count
-* ends the loop, because a resume after the last stop would start the run again.
-let marks = 610
-let count = 1
-stop when time > 10n
+* TIME
+* The model's warnings carry no time. A trace prints each accepted time point after its
+* evaluations, and the last warning of a device before it holds the converged value.
+trace v(vout)
 tran 0.5n 6.1u
-while count < marks
-  let mark_ns = count*10
-  echo "soa mark $&mark_ns"
-  let count = count + 1
-  let next = count*10n
-  delete all
-  stop when time > $&next
-  resume
-end
-echo "soa mark end"
 
 set wr_singlescale
 set wr_vecnames

@@ -26,18 +26,6 @@ so their figures are recorded without a verdict.
      - Passives
 """
 
-CROSSINGS = {
-    "sf": ("sf", "3.3 V", "27 C", "typical"),
-    "fs": ("fs", "3.3 V", "27 C", "typical"),
-    "ff_hot_3v0": ("ff", "3.0 V", "105 C", "bcs"),
-    "ss_cold_3v6": ("ss", "3.6 V", "-40 C", "wcs"),
-    "ss_cold_bcs": ("ss", "3.0 V", "-40 C", "bcs"),
-    "ss_hot_bcs": ("ss", "3.0 V", "105 C", "bcs"),
-    "ff_cold_wcs": ("ff", "3.6 V", "-40 C", "wcs"),
-    "ff_hot_wcs": ("ff", "3.6 V", "105 C", "wcs"),
-}
-
-
 def parse(argv):
     parser = argparse.ArgumentParser(prog="python3 -m leaf.crossings")
     parser.add_argument("--folder", required=True, help="holds CORNER.log and CORNER/ of each signoff sim")
@@ -48,12 +36,12 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def collect(folder, benches, corners):
+def collect(folder, benches, corners, known):
     """For each crossing: its rows, each bench's figures, and whatever could not be read."""
     results = {}
     for corner in corners:
-        if corner not in CROSSINGS:
-            raise RunError(f"{corner} is not a known crossing")
+        if corner not in known:
+            raise RunError(f"{corner} is not a corner of the configuration")
         problems = []
         try:
             log = read_sim_log(folder / f"{corner}.log")
@@ -74,9 +62,11 @@ def collect(folder, benches, corners):
     return results
 
 
-def row_benches(config):
-    """The bench of each [[spec]] row, from its figure BENCH.NAME, through the configuration's includes."""
+def read_config(config):
+    """The bench of each [[spec]] row, from its figure BENCH.NAME, and the corners, through the
+    configuration's includes."""
     owners = {}
+    corners = {}
     pending = [Path(config)]
     while pending:
         path = pending.pop()
@@ -85,18 +75,23 @@ def row_benches(config):
         data = tomllib.loads(path.read_text())
         for row in data.get("spec", []):
             owners[row["name"]] = row["figure"].split(".")[0]
+        for corner in data.get("corner", []):
+            corners[corner["name"]] = corner
         included = data.get("include", [])
         pending += [Path(name) for name in ([included] if isinstance(included, str) else included)]
-    return owners
+    return owners, corners
 
 
-def write(results, benches, row_benches):
+def write(results, benches, row_benches, corners):
     lines = [HEADER.format(benches=" ".join(benches))]
     for corner in results:
-        process, supply, temp, passives = CROSSINGS[corner]
-        lines.append(f"   * - {corner}\n     - {process}\n     - {supply}\n     - {temp}\n     - {passives}\n")
+        found = corners[corner]
+        passives = "/".join(sorted({found.get(kind, "typical") for kind in ("res", "cap")}))
+        lines += [f"   * - {corner}", f"     - {found['process']}", f"     - {found['vdd']:.1f} V",
+                  f"     - {found['temp']:g} C", f"     - {passives}"]
+    lines.append("")
 
-    lines.append("Summary\n-------\n")
+    lines.append("\nSummary\n-------\n")
     failed = [corner for corner, (_, _, problems) in results.items() if problems]
     missed = []
     for corner, (rows, _, _) in results.items():
@@ -140,12 +135,12 @@ def main(argv=None):
     args = parse(sys.argv[1:] if argv is None else argv)
     folder = Path(args.folder)
     try:
-        owners = row_benches(args.config)
-        results = collect(folder, args.benches, args.corners)
+        owners, corners = read_config(args.config)
+        results = collect(folder, args.benches, args.corners, corners)
     except RunError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    text, problems = write(results, args.benches, owners)
+    text, problems = write(results, args.benches, owners, corners)
     Path(args.output).write_text(text)
     for problem in problems:
         print(f"crossings: {problem}", file=sys.stderr)

@@ -12,9 +12,9 @@ import numpy as np
 from leaf.wave import WaveError, read_wave
 
 WARNING = re.compile(r"^OSDI\(debug\) (\S+): PSP103VA: (\w+)=(\S+) has exceeded (\w+)=(\S+)\s*$")
-MARK = re.compile(r"^soa mark (\d+)\s*$")
-END = "soa mark end"
-WINDOW_NS = 10
+ESCAPE = re.compile(r"\x1b\[[0-9;]*[A-Za-z]")
+TIME = re.compile(r"^\s*time:\s*(\S+)\s*$")
+TRACED = re.compile(r"^\s*(Execution trace|\S+:\s*\S+\s*$)")
 QUANTITIES = ["Vgs", "Vgd", "Vgb", "Vds", "Vdb", "Vsb"]
 
 
@@ -29,10 +29,10 @@ class Overstress:
     quantity: str
     limit_v: float
     worst_v: float
-    worst_from_ns: int
-    first_from_ns: int
-    last_from_ns: int
-    windows: int
+    worst_ns: float
+    first_ns: float
+    last_ns: float
+    over_ns: float
     state: str = ""
 
 
@@ -55,17 +55,18 @@ def number(text, line):
         raise SoaError(f"'{text}' is not a number in: {line}") from None
 
 
-def reduce(lines):
-    """Worst value, its 10 ns window, and the windows over the limit of each device and quantity.
+def reduce(lines, stop_ns):
+    """Worst converged value, its time, and the time over the limit of each device and quantity.
 
-    Returns the overstress records, the number of windows, and the lines that were not warnings
-    or marks (the log)."""
+    The model warns at every evaluation. Between two traced time points, the last warning of a
+    device and quantity is taken as its value at the later point. Returns the overstress records,
+    the run's length in ns, and the lines that were neither warnings nor trace (the log)."""
     found = {}
-    window = 0
-    ended = False
+    pending = {}
+    previous_ns = None
     log = []
     for line in lines:
-        line = line.rstrip("\n")
+        line = ESCAPE.sub("", line.rstrip("\n"))
         if line.startswith("OSDI(debug)"):
             match = WARNING.match(line)
             if not match:
@@ -73,40 +74,46 @@ def reduce(lines):
             name, quantity, value, limit_name, limit = match.groups()
             if quantity not in QUANTITIES or limit_name.lower() != f"{quantity.lower()}_max":
                 raise SoaError(f"unknown limit in: {line}")
-            value = number(value, line)
-            limit = number(limit, line)
-            device, model = device_name(name)
-            key = (device, quantity)
-            entry = found.get(key)
-            if entry is None:
-                found[key] = Overstress(device, model, quantity, limit, value, window, window, window, 1)
-                continue
-            if entry.limit_v != limit:
-                raise SoaError(f"two limits for {device} {quantity}: {entry.limit_v} and {limit}")
-            if abs(value) > abs(entry.worst_v):
-                entry.worst_v = value
-                entry.worst_from_ns = window
-            if entry.last_from_ns != window:
-                entry.windows += 1
-                entry.last_from_ns = window
+            pending[device_name(name) + (quantity,)] = (number(value, line), number(limit, line))
             continue
 
-        if line.strip() == END:
-            ended = True
-            continue
-        match = MARK.match(line)
+        match = TIME.match(line)
         if match:
-            mark = int(match.group(1))
-            if mark != window + WINDOW_NS:
-                raise SoaError(f"mark {mark} ns after {window} ns")
-            window = mark
+            now_ns = number(match.group(1), line) * 1e9
+            if previous_ns is not None and now_ns < previous_ns:
+                raise SoaError(f"time {now_ns} ns after {previous_ns} ns")
+            step_ns = 0.0 if previous_ns is None else now_ns - previous_ns
+            if previous_ns is None:
+                # The operating point's last evaluations before the first point are not its
+                # solution (some read hundreds of volts), so its warnings are dropped. The first
+                # step starts from that solution and is judged with the transient.
+                pending = {}
+            for (device, model, quantity), (value, limit) in pending.items():
+                entry = found.get((device, quantity))
+                if entry is None:
+                    found[(device, quantity)] = Overstress(device, model, quantity, limit, value, now_ns, now_ns,
+                                                           now_ns, step_ns)
+                    continue
+                if entry.limit_v != limit:
+                    raise SoaError(f"two limits for {device} {quantity}: {entry.limit_v} and {limit}")
+                if abs(value) > abs(entry.worst_v):
+                    entry.worst_v = value
+                    entry.worst_ns = now_ns
+                entry.last_ns = now_ns
+                entry.over_ns += step_ns
+            pending = {}
+            previous_ns = now_ns
+            continue
+        if TRACED.match(line):
             continue
         log.append(line)
 
-    if not ended:
-        raise SoaError(f"no '{END}' line: the run stopped after {window} ns")
+    if previous_ns is None:
+        raise SoaError("no traced time point: the transient did not run")
+    if previous_ns < stop_ns * (1 - 1e-9):
+        raise SoaError(f"the run stopped at {previous_ns:.1f} ns, before {stop_ns:g} ns")
     return sorted(found.values(), key=lambda entry: (entry.device, QUANTITIES.index(entry.quantity))), \
-        window // WINDOW_NS + 1, log
+        previous_ns, log
 
 
 def state_at(wave, time, vdd):
@@ -119,27 +126,21 @@ def state_at(wave, time, vdd):
     return f"{rate} {phase}"
 
 
-def window_state(wave, start_ns, vdd):
-    first = state_at(wave, start_ns * 1e-9, vdd)
-    last = state_at(wave, (start_ns + WINDOW_NS) * 1e-9, vdd)
-    return first if first == last else f"{first}, then {last}"
-
-
-def write_csv(path, entries, windows):
+def write_csv(path, entries, run_ns):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow([field.name for field in fields(Overstress)] + ["run_windows"])
+        writer.writerow([field.name for field in fields(Overstress)] + ["run_ns"])
         for entry in entries:
-            writer.writerow([getattr(entry, field.name) for field in fields(Overstress)] + [windows])
+            writer.writerow([getattr(entry, field.name) for field in fields(Overstress)] + [run_ns])
 
 
 def read_csv(path):
     path = Path(path)
     if not path.is_file():
         raise SoaError(f"{path}: no such file")
-    names = [field.name for field in fields(Overstress)] + ["run_windows"]
+    names = [field.name for field in fields(Overstress)] + ["run_ns"]
     entries = []
-    windows = None
+    run_ns = None
     with open(path, newline="") as handle:
         reader = csv.reader(handle)
         header = next(reader, None)
@@ -149,15 +150,16 @@ def read_csv(path):
             if len(row) != len(names):
                 raise SoaError(f"{path}: line {number_} has {len(row)} fields")
             try:
-                entry = Overstress(row[0], row[1], row[2], float(row[3]), float(row[4]), int(row[5]),
-                                   int(row[6]), int(row[7]), int(row[8]), row[9])
-                windows = int(row[10])
+                entry = Overstress(row[0], row[1], row[2], *(float(field) for field in row[3:9]), row[9])
+                run_ns = float(row[10])
             except ValueError as error:
                 raise SoaError(f"{path}: line {number_}: {error}") from None
             if entry.quantity not in QUANTITIES or abs(entry.worst_v) < entry.limit_v:
                 raise SoaError(f"{path}: line {number_} is not an overstress")
             entries.append(entry)
-    return entries, windows
+    if run_ns is None or run_ns <= 0:
+        raise SoaError(f"{path}: no run length")
+    return entries, run_ns
 
 
 def run(args):
@@ -174,24 +176,26 @@ def run(args):
     corner = os.environ.get("SIGNOFF_CORNER", "")
     (folder / "run.sp").write_text(
         f"LEAF safe operating area at {corner}\n.include {header}\n.include {netlist}\n.include {deck}\n.end\n")
-    process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
-                               stderr=subprocess.STDOUT, text=True, errors="replace")
-    try:
-        entries, windows, log = reduce(process.stdout)
-    finally:
-        process.stdout.close()
-        code = process.wait()
+    # ngspice's notes go to stderr unbuffered and would split the buffered warning lines of stdout
+    with open(folder / "run.err", "w") as errors:
+        process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=folder, stdout=subprocess.PIPE,
+                                   stderr=errors, text=True, errors="replace")
+        try:
+            entries, run_ns, log = reduce(process.stdout, args.stop_ns)
+        finally:
+            process.stdout.close()
+            code = process.wait()
     (folder / "run.log").write_text("\n".join(log) + "\n")
     if code != 0:
-        raise SoaError(f"ngspice exited with {code}; see {folder / 'run.log'}")
+        raise SoaError(f"ngspice exited with {code}; see run.log and run.err in {folder}")
 
     try:
         wave = read_wave(folder / "soa_wave.txt")
         for entry in entries:
-            entry.state = window_state(wave, entry.worst_from_ns, float(vdd))
+            entry.state = state_at(wave, entry.worst_ns * 1e-9, float(vdd))
     except WaveError as error:
         raise SoaError(f"soa_wave.txt: {error}") from None
-    write_csv(folder / "soa.csv", entries, windows)
+    write_csv(folder / "soa.csv", entries, run_ns)
 
     print(f"overstressed_devices = {len({entry.device for entry in entries if not entry.device.startswith('bench')})}")
     print(f"overstress_entries = {len(entries)}")
@@ -215,13 +219,18 @@ and the bench's reference current. It tracks and holds a full-swing square wave 
 270 ns period) for 12 fast periods, 3 slow periods after RANGE falls at 1.2 us, 1 us of power-down from
 4 us, and 10 fast periods after EN rises at 5 us.
 
-The kit's hv models (PSP 103.6) set VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX to 3.0 V and VDB_MAX and
-VSB_MAX to 1.6 V, and switch the check off (SWSOA = 0). The bench sets SWSOA = 1 and
+The kit's hv models (PSP 103.6) set VGS_MAX, VGD_MAX, VGB_MAX and VDS_MAX to 3.0 V and VDB_MAX
+and VSB_MAX to 1.6 V, and switch the check off (SWSOA = 0). The bench sets SWSOA = 1 and
 ``.option warn=1``. The model then prints a warning at every evaluation over a limit, Newton
-iterations included, so a worst value can be an iterate a little beyond the converged waveform. The
-warnings carry no time, so the run stops every 10 ns to print a mark, and each time below is the
-10 ns window of the worst value. The state is read from the run's own CLK, RANGE and EN at the ends
-of that window. The share is the part of the run's {windows} windows in which the limit was exceeded.
+iterations included, and without the time. A trace prints each accepted time point after its
+evaluations, so the last warning of a device before a time point is taken as its converged value
+there. The warnings of the operating point are dropped, because its last evaluations are not its
+solution (some read hundreds of volts). The first time step starts from that solution.
+
+The worst value below is the largest of those converged values, at the time given, in the model's
+own polarity (a PMOS reads positive where its gate is below its source). The state (range, CLK
+phase, or power-down) is read from the run's own CLK, RANGE and EN at that time. The share is the
+part of the {run_us:.2f} us run in which the limit was exceeded.
 
 Summary
 -------
@@ -238,14 +247,14 @@ Summary
 
 
 def report(args):
-    entries, windows = read_csv(args.file)
-    lines = [REPORT.format(windows=windows or 0)]
+    entries, run_ns = read_csv(args.file)
+    lines = [REPORT.format(run_us=run_ns / 1000)]
     for quantity in QUANTITIES:
         mine = [entry for entry in entries if entry.quantity == quantity]
         if not mine:
             continue
         worst = max(mine, key=lambda entry: abs(entry.worst_v))
-        lines += [f"   * - {quantity}", f"     - {worst.limit_v:g} V", f"     - {len(mine)}",
+        lines += [f"   * - {quantity}", f"     - {worst.limit_v:.1f} V", f"     - {len(mine)}",
                   f"     - {abs(worst.worst_v):.3f} V", f"     - {worst.device}"]
     lines.append("")
     if not entries:
@@ -259,10 +268,10 @@ def report(args):
               "   * - Device", "     - Model", "     - Limit", "     - Worst value", "     - When",
               "     - State", "     - Share of the run"]
     for entry in entries:
-        share = 100.0 * entry.windows / windows if windows else 0.0
+        share = 100.0 * entry.over_ns / run_ns
         lines += [f"   * - {entry.device}", f"     - {entry.model}",
-                  f"     - {entry.quantity} over {entry.limit_v:g} V", f"     - {entry.worst_v:.3f} V",
-                  f"     - {entry.worst_from_ns} to {entry.worst_from_ns + WINDOW_NS} ns",
+                  f"     - {entry.quantity} over {entry.limit_v:.1f} V", f"     - {entry.worst_v:.3f} V",
+                  f"     - {entry.worst_ns:.1f} ns",
                   f"     - {entry.state}", f"     - {share:.0f} %"]
     lines.append("")
     Path(args.output).write_text("\n".join(lines))
@@ -274,6 +283,7 @@ def parse(argv):
     kinds = parser.add_subparsers(dest="kind", required=True)
     run_kind = kinds.add_parser("run", help="run the SOA deck under signoff and reduce its warnings")
     run_kind.add_argument("--deck", required=True)
+    run_kind.add_argument("--stop-ns", type=float, required=True, help="end of the deck's transient")
     report_kind = kinds.add_parser("report", help="write the SOA table from soa.csv")
     report_kind.add_argument("--file", required=True)
     report_kind.add_argument("--output", required=True)
