@@ -16,6 +16,7 @@ ESCAPE = re.compile(r"\x1b\[[0-9;]*[A-Za-z]")
 TIME = re.compile(r"^\s*time:\s*(\S+)\s*$")
 TRACED = re.compile(r"^\s*(Execution trace|\S+:\s*\S+\s*$)")
 QUANTITIES = ["Vgs", "Vgd", "Vgb", "Vds", "Vdb", "Vsb"]
+GATE = ("Vgs", "Vgd", "Vgb")
 
 
 class SoaError(Exception):
@@ -46,6 +47,11 @@ def device_name(name):
     if path[0] == "xdut":
         return ".".join(path[1:]), model
     return "bench " + ".".join(path), model
+
+
+def block_of(device):
+    """xamp.xin.xmn1 -> xamp.xin"""
+    return device.rsplit(".", 1)[0] if "." in device else device
 
 
 def number(text, line):
@@ -263,6 +269,18 @@ def report(args):
     devices = sorted({entry.device for entry in entries if not entry.device.startswith("bench")})
     lines.append(f"{len(devices)} of LEAF's devices went over at least one limit. Devices of the bench itself are "
                  "listed under 'bench' and are not part of LEAF.\n")
+
+    lines += ["Gate oxide by block", "-------------------", "",
+              "Devices whose gate went over a gate limit (Vgs, Vgd or Vgb), for the datasheet.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Block", "     - Devices", "     - Worst value",
+              "     - Device"]
+    gates = [entry for entry in entries if entry.quantity in GATE and not entry.device.startswith("bench")]
+    for block in sorted({block_of(entry.device) for entry in gates}):
+        mine = [entry for entry in gates if block_of(entry.device) == block]
+        worst = max(mine, key=lambda entry: abs(entry.worst_v))
+        lines += [f"   * - {block}", f"     - {len({entry.device for entry in mine})}",
+                  f"     - {abs(worst.worst_v):.3f} V", f"     - {worst.device}"]
+    lines.append("")
 
     lines += ["Devices", "-------", "", ".. list-table::", "   :header-rows: 1", "",
               "   * - Device", "     - Model", "     - Limit", "     - Worst value", "     - When",
