@@ -10,6 +10,4 @@ XMI1 ENB EN VSS VSS sg13_hv_nmos w=1u l=0.6u
 XMI2 ENB EN VDD VDD sg13_hv_pmos w=2u l=0.5u
 XMI3 RANGEB RANGE VSS VSS sg13_hv_nmos w=1u l=0.6u
 XMI4 RANGEB RANGE VDD VDD sg13_hv_pmos w=2u l=0.5u
-
-XC1 OUT VSS cparasitic c=30f
 .ends leaf_amp

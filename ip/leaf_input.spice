@@ -24,11 +24,4 @@ XMR RB EN VSS VSS sg13_hv_nmos w=2u l=0.6u $ opens the divider in power-down
 * POWER-DOWN CLAMPS
 XMC1 BN ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
 XMC2 BP EN VDD VDD sg13_hv_pmos w=1u l=0.5u
-
-* WIRE LOADS
-XC1 TN VSS cparasitic c=5f
-XC2 TP VSS cparasitic c=5f
-XC3 REF VSS cparasitic c=5f
-XC4 BN VSS cparasitic c=5f
-XC5 BP VSS cparasitic c=5f
 .ends leaf_input

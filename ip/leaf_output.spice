@@ -55,14 +55,4 @@ XMD6 BNC ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
 XMD7 BNA ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
 XMD9 BNF ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
 XMD8 D ENB VSS VSS sg13_hv_nmos w=1u l=0.6u
-
-* WIRE LOADS
-XC1 A VSS cparasitic c=5f
-XC2 B VSS cparasitic c=5f
-XC3 C VSS cparasitic c=5f
-XC4 D VSS cparasitic c=5f
-XC5 X1 VSS cparasitic c=5f
-XC6 X2 VSS cparasitic c=5f
-XC7 Y1 VSS cparasitic c=5f
-XC8 Y2 VSS cparasitic c=5f
 .ends leaf_output
