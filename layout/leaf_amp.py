@@ -106,9 +106,10 @@ LABEL = 25
 # RULES AND PITCHES
 GRID = 0.005
 ISLAND_GAP = 1.0          # separate diffusions in one row
-TRACK = 0.3               # signal track width, Metal2 to Metal4
+TRACK = 0.2               # signal track width, Metal2 to Metal4
 RAIL = 0.6                # supply track width; wider than 0.39, so spaced by 0.24 at least
 SPACE = 0.4               # between tracks and between spines
+SHIELD_SPACE = 1.0        # between a shield and its spines, which it would load at SPACE
 SUPPLY_SPINE = 2.0
 TIE = 1.0                 # ptap1 and ntap1 width (NBL.a asks for 1 um on the ntap1)
 TIE_TO_TRACK = 0.7
@@ -128,7 +129,7 @@ SPINES = ["VSS", "VDD", "EN", "RANGE", "ENB", "RANGEB", "RB", "BN1", "BP1", "REF
 # RISERS
 # The output stage's first-stage nodes stay off the spines: each rises on its own Metal3 line over the
 # left ends of the cascode rows, where the devices on these nets are placed.
-RISERS = {"A": 9.5, "B": 10.4, "C": 11.3, "D": 12.2}
+RISERS = {"A": 9.5, "B": 11.5, "C": 13.5, "D": 15.5}
 
 
 def snap(value):
@@ -140,14 +141,17 @@ def width_of(name):
 
 
 spine_x, shields = {}, []
-x = 0.0
+x, previous = 0.0, None
 for net in SPINES:
     wide = SUPPLY_SPINE if net in SUPPLIES else TRACK
+    if previous is not None:
+        x += SHIELD_SPACE if "|" in (net, previous) else SPACE
     if net == "|":
         shields.append(snap(x + wide / 2))
     elif net != " ":
         spine_x[net] = snap(x + wide / 2)
-    x += wide + SPACE
+    x, previous = x + wide, net
+x += SPACE
 ROW_X = snap(x + 2.0)
 riser_x = {net: snap(ROW_X + offset) for net, offset in RISERS.items()}
 
