@@ -3,9 +3,10 @@ in one process at a time, placed in rows between substrate and n-well ties and w
 
     python3 layout/leaf_amp.py build/gds/leaf_amp.gds       (make layout)
 
-A size change is an edit of the tables below (W, L and fingers as in the schematic): rows are placed from
-the generated cells' extents, and the script stops if a pair no longer splits evenly about its centre, a
-finger leaves the 10 nm grid or two ties lie more than TIE_PITCH apart.
+A size change is an edit of the tables below (W and L as in the schematic, and the layout's own finger
+count): rows are placed from the generated cells' extents, and the script stops if a pair no longer
+splits evenly about its centre, a finger leaves the 10 nm grid or two ties lie more than TIE_PITCH apart.
+LVS then holds the drawn sizes to the schematic's.
 """
 import json
 import math
@@ -19,7 +20,8 @@ import gdstk
 
 # DEVICES
 # W is the total width as in the schematic; fingers is the layout's count, a multiple of 4 in the
-# mirrored rows so that each device splits evenly about the row's centre. LVS sums parallel fingers.
+# mirrored rows so that each device splits evenly about the row's centre, and may differ from the
+# schematic's ng (XMN1 to XMN4, XMP1 to XMP4). LVS sums parallel fingers.
 DEVICES = {
     # name: (type, W, L, fingers, drain, gate, source)
     "XMN1": ("n", 30, 2.2, 4, "X1", "INP", "TN"),
