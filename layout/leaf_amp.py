@@ -199,7 +199,7 @@ class Drawing:
         if not pending:
             return
         path = Path(folder) / f"leaf_amp_pcells_{len(self.cells)}.gds"
-        pdk = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+        pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout"
         with tempfile.TemporaryDirectory() as home:
             request = Path(home) / "pcells.json"
             request.write_text(json.dumps(pending))
