@@ -65,8 +65,8 @@ Checks
 ``spine_via_level`` (a Via2 where the Metal4 tracks need a Via3) fails LVS.
 
 The table compares the extracted core with the schematic. The schematic carried estimated wire loads
-(5 fF on each node, 30 fF on the output). Its figures are those of LEAF, section Results, from the CI run of ``signoff run signoff/leaf.toml``.
-The extracted figures come from ``signoff sim signoff/leaf.toml BENCH --corner C``; pm_core comes from
+(5 fF on each node, 30 fF on the output). Its figures are those of LEAF, section Results, from the CI
+run of ``signoff run signoff/leaf.toml``. The extracted figures come from ``signoff sim signoff/leaf.toml BENCH --corner C``; pm_core comes from
 ``signoff run signoff/leaf_amp.toml``, whose stability deck is the same.
 
 ==============================  =========  ========  ========  ========  ========  ========
