@@ -1,5 +1,6 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/leaf.toml
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -7,7 +8,7 @@ OUTSIDE := signoff/outside/leaf_outside.toml
 CROSSINGS := sf fs ff_hot_3v0 ss_cold_3v6 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := bias switch stability function
 
-.PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300
+.PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300 layout layout-png
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,7 +24,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits non-zero on SIGNOFF FAIL and SIGNOFF ERROR
-signoff: rebuilt-tables
+signoff: rebuilt-tables layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
@@ -33,6 +34,15 @@ signoff: rebuilt-tables
 
 tables:
 	$(PYTHON) sizing/gmid.py
+
+# amplifier core from the kit's PCells; the GDS stays in build/
+layout: setup
+	$(PYTHON) layout/leaf_amp.py build/gds/leaf_amp.gds
+
+# picture of the drawn core for the datasheet
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout HOME=$(CURDIR)/build klayout -zz \
+		-rd gds=build/gds/leaf_amp.gds -rd png=doc/leaf_amp_layout.png -r layout/render.py
 
 # fresh tables for signoff to compare with the committed ones
 rebuilt-tables:
