@@ -2,8 +2,12 @@ LEAF sampling switch bench
 .include ../ip/leaf_clkgen.spice
 .include ../ip/leaf_switch.spice
 .include ../ip/leaf_hold.spice
+.include ../ip/leaf_bias.spice
+.include ../ip/leaf_amp.spice
+.include iref.spice
 
 .param wave=0
+.param enable=1
 .param ftone=1.015625meg
 .csparam vdd_bench={vdd}
 
@@ -15,8 +19,10 @@ VDDC vddc 0 {vdd} $ clock generator supply, kept apart to read its current
 * CLK starts high, so the operating point finds the latch in track and the hold node on VIN.
 VCLK clks 0 PULSE({vdd} 0 60n 1n 1n 49n 100n)
 RCLK clks clk 200
-VEN ens 0 {vdd}
+VEN ens 0 PWL(0 {vdd} 100n {vdd} 101n {enable*vdd})
 REN ens en 200
+VRANGE ranges 0 {vdd}
+RRANGE ranges range 200
 
 * GENERATOR
 * The staircase adds 50 mV at every rising CLK edge. For the tone its delay moves it out of
@@ -46,7 +52,13 @@ RGEN gen vin 100
 XCLK vddc 0 clk en phi phib dum dumb leaf_clkgen
 XSW vdd 0 vin hold phi phib dum dumb leaf_switch
 XHOLD hold 0 leaf_hold
-XLOAD hold 0 cap_cmim w=8.5u l=8.5u $ buffer input load stand-in (110 fF) until the amplifier exists
+
+* BUFFER AND DAC LOAD
+* The hold node's next stage, wired as in the whole circuit: the amplifier as a follower with its
+* bias, and 2 pF of cap_cmim for the ADC's DAC on VOUT.
+XBIAS vdd 0 iref en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_bias
+XAMP vdd 0 hold vout vout en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_amp
+XDAC vout 0 cap_cmim w=36.5u l=36.5u
 
 * RON PROBE
 XRON vdd 0 ron_in ron_out vdd 0 0 vdd leaf_switch
@@ -55,7 +67,7 @@ VRONP ron_out ron_in 10m
 
 .nodeset v(phi)={vdd} v(phib)=0 v(dum)=0 v(dumb)={vdd}
 
-.save v(clk) v(gen) v(hold) i(VRONP) v(phi) v(phib) v(dum) v(dumb) i(VDDC)
+.save v(clk) v(gen) v(hold) v(vout) i(VRONP) v(phi) v(phib) v(dum) v(dumb) i(VDDC)
 
 .control
 set num_threads=1
@@ -80,7 +92,7 @@ echo "ron_max_ohm = $&ron_max"
 let levels = floor((vdd_bench - 0.2)/0.05 + 0.5) + 1
 let tstop = 100n*levels + 20n
 tran 0.1n $&tstop 0 0.5n
-wrdata wave.txt v(clk) v(gen) v(hold)
+wrdata wave.txt v(clk) v(gen) v(hold) v(vout)
 
 meas tran clk_delay trig v(clk) val=$&half fall=5 targ v(phi) val=$&half fall=5
 meas tran phi_fall trig v(phi) val=$&hi fall=5 targ v(phi) val=$&lo fall=5
@@ -100,6 +112,24 @@ destroy all
 alterparam wave=1
 reset
 tran 0.1n 13.85u 0 0.5n
-wrdata tone.txt v(clk) v(gen) v(hold)
+wrdata tone.txt v(clk) v(gen) v(hold) v(vout)
+
+* POWER-DOWN FROM 100 NS, TONE ON VIN
+* EN low holds PHI at VSS, PHIB at VDD and both dummies off; hold_pp is what of the 2.8 Vpp tone
+* reaches the open switch's hold node, and idd_clk_off the clock generator's idle current.
+destroy all
+alterparam enable=0
+reset
+tran 0.1n 2.2u 0 0.5n
+meas tran phi_max max v(phi) from=0.3u to=2.2u
+meas tran phib_min min v(phib) from=0.3u to=2.2u
+meas tran dum_max max v(dum) from=0.3u to=2.2u
+meas tran dumb_min min v(dumb) from=0.3u to=2.2u
+meas tran hold_pp pp v(hold) from=0.3u to=2.2u
+meas tran idd_clk_off avg i(VDDC) from=1.2u to=2.2u
+let hold_pp_mv = hold_pp*1e3
+let idd_clkgen_off_ua = -idd_clk_off/1u
+echo "hold_pp_mv = $&hold_pp_mv"
+echo "idd_clkgen_off_ua = $&idd_clkgen_off_ua"
 .endc
 .end
