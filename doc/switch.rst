@@ -63,11 +63,11 @@ to 59.7 dB. The held value now carries the kick of the input pairs, which follow
 62 dB at every corner, so the sfdr miss (58.3 to 60.6 dB) starts at the hold node.
 
 Power-down run, same command: with EN low, PHI and DUM stay at 35 mV or less and PHIB and DUMB at
-VDD at every corner; the hold node moves by 2.1 to 3.4 mV peak to peak under the 2.8 Vpp tone
-(2.15 mV at ff_hot, 3.38 mV at ss_cold); the clock generator still draws 0.55 uA (ss_hot) to
-1.09 uA (ff_cold) while CLK keeps running. That it is more at ff_cold than at ff_hot points to the
-CLK receiver, which EN does not gate, switching rather than to leakage (not checked further). No row uses these
-figures; the run takes 2.2 us of simulated time against 20 us for the rest of the bench.
+VDD at every corner; the hold node moves by 2.1 to 3.4 mV peak to peak under the 2.8 Vpp tone (2.15
+mV at ff_hot, 3.38 mV at ss_cold); the clock generator still draws 0.55 uA (ss_hot) to 1.09 uA
+(ff_cold) while CLK keeps running. That it is more at ff_cold than at ff_hot points to the CLK
+receiver, which EN does not gate, switching rather than to leakage (not checked further). No row
+uses these figures; the run takes 2.2 us of simulated time against 20 us for the rest of the bench.
 
 Earlier results with the stand-in load
 --------------------------------------
@@ -115,8 +115,8 @@ bench's own measurement after it.
    committed clock generator. A sweep on the stand-in bench at tt (ngspice, 100 mV steps) gave
    10 x 10 um: -8.7 to +14.8 mV, 22 x 22 um: -2.5 to +7.5 mV, 30 x 30 um: +0.6 to +4.0 mV,
    38 x 38 um: +1.1 to +3.3 mV, 46 x 46 um: +1.0 to +4.2 mV. The channel-charge split is balanced
-   near 30 um at every corner, but a hump of about +3 mV remains from 1.3 V up, wherever the PMOS
-   conducts, whatever the capacitor.
+   near 30 um at the four corners that were run (tt, ss_hot, ff_hot, ff_cold), but a hump of
+   about +3 mV remains from 1.3 V up, wherever the PMOS conducts, whatever the capacitor.
    Switch bench (same deck): pedestal 3.68 mV at tt (0.76 mV off its line), 3.13 mV at ss_hot
    (0.75 mV), 4.78 mV at ff_hot (1.01 mV); hold SFDR 59.7, 57.9 and 57.1 dB.
    Function (same deck): 3.63, 2.67, 3.45, 4.09, 5.32 mV at tt, ss_cold, ss_hot, ff_cold, ff_hot.
@@ -125,17 +125,17 @@ bench's own measurement after it.
    at ss_hot and 1.3 dB at ff_hot.
 
 2. **Slower gate edges.** No input capacitor; the PHI pull-down and the PHIB pull-up at the switch
-   cut to a quarter (10u to 2.5u NMOS, 24u to 6u PMOS), so that the channel has time to empty
-   into the 100 ohm source. The hold side's share does fall, but it now depends on the overdrive,
-   and the pedestal turns S-shaped in VIN (R2 of the design review).
-   Switch bench (same deck): pedestal 7.71 mV at tt (4.59 mV off its line), 4.67 mV at ss_hot
-   (2.81 mV), 9.54 mV at ff_hot (6.53 mV); hold SFDR 56.6, 55.2 and 54.3 dB. Function (same deck): 6.43, 5.06, 5.43, 10.67, 9.48 mV at tt, ss_cold, ss_hot, ff_cold,
-   ff_hot. sfdr (same deck): 56.0 dB at tt.
-   Fails: the held row at ff_cold (10.67 mV), the pedestal and sfdr everywhere.
+   cut to a quarter (10u to 2.5u NMOS, 24u to 6u PMOS), so that the channel has time to empty into
+   the 100 ohm source. The hold side's share does fall, but it now depends on the overdrive, and the
+   pedestal turns S-shaped in VIN (R2 of the design review). Switch bench (same deck): pedestal 7.71
+   mV at tt (4.59 mV off its line), 4.67 mV at ss_hot (2.81 mV), 9.54 mV at ff_hot (6.53 mV); hold
+   SFDR 56.6, 55.2 and 54.3 dB. Function (same deck): 6.43, 5.06, 5.43, 10.67, 9.48 mV at tt,
+   ss_cold, ss_hot, ff_cold, ff_hot. sfdr (same deck): 56.0 dB at tt. Fails: the held row at ff_cold
+   (10.67 mV), the pedestal at the three corners run, and sfdr at tt.
 
 3. **Input-side capacitor and aligned gates.** The capacitor of attempt 1, and the first PHI stage
    of the clock generator cut from 12u/6u to 3u/1.5u, so that PHI is as late as PHIB, which has one
-   stage more: PHIB now rises 40 to 70 ps before PHI falls (it lagged by 0.13 to 0.27 ns). With PHIB
+   stage more: PHIB now rises 30 to 70 ps before PHI falls (it lagged by 0.13 to 0.27 ns). With PHIB
    one stage late, the NMOS charge left on the hold node flowed back to VIN through the PMOS that
    was still on, and the half-size NMOS dummy took too much; that was the +3 mV hump of attempt 1.
    On the stand-in bench (ngspice, 100 mV steps) the pedestal is +0.7 to +3.1 mV at every corner
@@ -152,20 +152,19 @@ bench's own measurement after it.
    ff_hot     2.35 (0.89) mV    56.6 dB    0.75 ns   0.20 ns
    =========  ================  =========  ========  ========
 
-   Function (signoff sim): 1.52, 0.85, 2.48, 2.37, 3.53 mV at tt, ss_cold, ss_hot, ff_cold,
-   ff_hot (today 1.82, 2.19, 1.69, 5.06, 3.64).
-   sfdr (signoff sim): 60.9 dB at tt, 61.8 at ss_cold, 58.4 at ss_hot, 60.2 at ff_cold, 57.4 at
-   ff_hot.
-   settle_fast (signoff sim): 0.97, 0.25, 1.418, 0.83, 1.15 mV at tt, ss_cold, ss_hot, ff_cold,
-   ff_hot (today 1.380 mV at ss_hot, same command).
-   Fails: sfdr falls 0.7 dB at ss_hot and 0.9 dB at ff_hot (it rises 0.8 to 1.4 dB at the other
-   three corners), and settle_fast misses at ss_hot (1.418 mV against 1.4), because the weak PHI
-   stage moves the sampling edge 0.24 ns later there: CLK to PHI is 1.09 ns against the 1 ns of the
-   settling budget (Architecture, fast settling), and PHI falls in 0.26 ns against 0.2 ns. The
-   pedestal's worst corner improves (2.35 mV at ff_hot against 4.47 mV at ff_cold), though it is
-   0.6 mV above the committed switch's at tt and ff_hot. The hold-node SFDR rises at the same corners, so
-   the loss is in the amplifier; a likely cause, not yet checked, is that the input capacitor lets
-   the hold node jump faster at the start of tracking, so the input pairs see a faster edge.
+   Function (signoff sim): 1.52, 0.85, 2.48, 2.37, 3.53 mV at tt, ss_cold, ss_hot, ff_cold, ff_hot
+   (today 1.82, 2.19, 1.69, 5.06, 3.64). sfdr (signoff sim): 60.9 dB at tt, 61.8 at ss_cold, 58.4 at
+   ss_hot, 60.2 at ff_cold, 57.4 at ff_hot. settle_fast (signoff sim): 0.97, 0.25, 1.418, 0.83, 1.15
+   mV at tt, ss_cold, ss_hot, ff_cold, ff_hot (today 1.380 mV at ss_hot, same command). Fails: sfdr
+   falls 0.7 dB at ss_hot and 0.9 dB at ff_hot (it rises 0.8 to 1.4 dB at the other three corners),
+   and settle_fast misses at ss_hot (1.418 mV against 1.4), because the weak PHI stage moves the
+   sampling edge 0.24 ns later there: CLK to PHI is 1.09 ns against the 1 ns of the settling budget
+   (Architecture, fast settling), and PHI falls in 0.26 ns against 0.2 ns. The pedestal's worst
+   corner improves (2.35 mV at ff_hot against 4.47 mV at ff_cold), though it is 0.6 mV above the
+   committed switch's at tt and ff_hot. At ss_hot and ff_hot the hold-node SFDR rises (57.7 and 56.6
+   dB against 57.4 and 56.2 dB), so the sfdr loss there is in the amplifier; a likely cause, not yet
+   checked, is that the input capacitor lets the hold node jump faster at the start of tracking, so
+   the input pairs see a faster edge.
 
 Attempt 3 is the closest. What it still needs is a PHIB path as fast as the PHI path rather than a
 slower PHI, and an answer for the sfdr loss at the hot corners.
