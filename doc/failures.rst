@@ -87,7 +87,17 @@ Half-size dummy with the 100 ohm source
   With half-size dummies and 0.13 ns gate edges the pedestal was -9.4 to +17.4 mV at tt, 2.5 mV off
   its line, and the hold-node SFDR 60.9 dB. Cause: the VIN pin dips through the 100 ohm while the
   gates fall, and the hold node follows it, so the hold side takes about two thirds of the charge.
-  Fix: dummies of 0.69 and 0.65 of the main devices.
+  First fix: dummies of 0.69 and 0.65 of the main devices, which left the specification's
+  half-size dummy unmet and 4.5 mV of pedestal at ff_cold. Three attempts at a half-size dummy
+  followed (Sampling switch, half-size dummy attempts): a 1.35 pF input-side capacitor alone
+  left a +3 mV hump wherever the PMOS conducts, because PHIB rose one stage after PHI fell and
+  the NMOS charge left on the hold node flowed back to VIN through the PMOS; slower gate edges
+  made the pedestal S-shaped (held 10.7 mV at ff_cold). Fix: half-size dummies with the input
+  capacitor and a light first PHI stage, so that PHI falls as PHIB rises. Against the amplifier
+  with fast REF recovery it brought settle_fast at ff_cold from 10.4 mV (a held error over
+  10 mV at 0.1 V) to 0.44 mV and the held error at ff_cold from 5.1 to 1.9 mV (schematic,
+  ``signoff sim signoff/leaf.toml settle_fast --corner ff_cold --schematic`` and ``function``);
+  the CLK to PHI delay grows by about 0.2 ns.
 
 Slow gate edges
   Gate edges of 0.5 to 1 ns, tried to reach a 50/50 charge split, gave 56 to 60 dB of hold-node

@@ -24,15 +24,15 @@ XBHN B HRB VSS VSS sg13_hv_nmos w=1u l=0.6u $ dummy path, not timing critical
 XBPN B PHI VSS VSS sg13_hv_nmos w=1u l=0.6u $ dummy path, not timing critical
 
 * PHI DRIVER AT THE SWITCH
-XP1P P1 A VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ taper of about 3 to the PHI driver
-XP1N P1 A VSS VSS sg13_hv_nmos w=6u l=0.6u $ taper of about 3 to the PHI driver
+XP1P P1 A VDD VDD sg13_hv_pmos w=3u l=0.5u $ light, so that PHI falls as PHIB rises, one stage later
+XP1N P1 A VSS VSS sg13_hv_nmos w=1.5u l=0.6u $ light, with XP1P
 XP2P PHI P1 VDD VDD sg13_hv_pmos w=20u l=0.5u ng=2 $ PHI rise about 0.14 ns at tt into the NMOS gates and 30 fF
 XP2N PHI P1 VSS VSS sg13_hv_nmos w=10u l=0.6u ng=2 $ PHI fall about 0.1 ns at tt into the NMOS gates and 30 fF
 
 * PHIB DRIVER AT THE SWITCH
-* PHIB lags PHI by one stage (about 0.18 ns at tt and 0.27 ns at ss_hot), so the PMOS opens last.
-* Do not match the two phases: with PHIB aligned to PHI the pedestal steps by 3 mV near 1.4 V
-* and the hold-node SFDR at tt falls from 68 to 64 dB.
+* PHIB has one stage more than PHI, and the light first PHI stage takes it back: PHIB rises 30 to
+* 70 ps before PHI falls. With PHIB a stage late, the NMOS charge left on the hold node flowed
+* back to VIN through the PMOS still on, and a half-size NMOS dummy took too much.
 XQ1P Q1 A VDD VDD sg13_hv_pmos w=4u l=0.5u $ light first stage keeps the load on A low
 XQ1N Q1 A VSS VSS sg13_hv_nmos w=2u l=0.6u $ light first stage keeps the load on A low
 XQ2P Q2 Q1 VDD VDD sg13_hv_pmos w=12u l=0.5u ng=2 $ taper of 3
