@@ -37,6 +37,9 @@ DEVICES = {
     "XMP5": ("p", 72, 2, 8, "TP", "BP1", "VDD"),
     "XMP6": ("p", 2, 2, 1, "BP1", "BP1", "VDD"),
     "XMR": ("n", 2, 0.6, 1, "RB", "EN", "VSS"),
+    "XMRT": ("p", 16, 0.5, 2, "RT", "RANGEB", "VDD"),
+    "XMRF": ("n", 8, 0.6, 1, "RF", "RANGE", "RS"),
+    "XMRE": ("n", 8, 0.6, 1, "RS", "EN", "VSS"),
     "XMC1": ("n", 1, 0.6, 1, "BN1", "ENB", "VSS"),
     "XMC2": ("p", 1, 0.5, 1, "BP1", "EN", "VDD"),
     "XM5": ("p", 120, 2, 12, "X1", "BP2", "VDD"),
@@ -44,7 +47,7 @@ DEVICES = {
     "XM5D": ("p", 3, 2, 1, "BP2", "BP2", "VDD"),
     "XM7": ("p", 80, 0.5, 8, "A", "BP3", "X1"),
     "XM8": ("p", 80, 0.5, 8, "C", "BP3", "X2"),
-    "XMCP": ("p", 1, 2.8, 1, "BP3", "BP3", "VDD"),
+    "XMCP": ("p", 4, 2.8, 4, "BP3", "BP3", "VDD"),
     "XM11": ("n", 40, 2, 4, "Y1", "D", "VSS"),
     "XM12": ("n", 40, 2, 4, "Y2", "D", "VSS"),
     "XM9": ("n", 40, 0.5, 4, "B", "BN2", "Y1"),
@@ -84,15 +87,17 @@ DEVICES = {
 }
 RESISTORS = {
     # name: (PCell, w, l, first terminal, second terminal)
-    "XR1": ("rhigh", 0.5, 56, "VDD", "REF"),
-    "XR2": ("rhigh", 0.5, 56, "REF", "RB"),
+    "XR1": ("rhigh", 0.5, 14, "VDD", "REF"),
+    "XR2": ("rhigh", 0.5, 14, "REF", "RB"),
+    "XR3": ("rhigh", 1, 7.5, "RT", "REF"),
+    "XR4": ("rhigh", 1, 7.5, "REF", "RF"),
     "XRC1": ("rppd", 0.5, 3, "R1", "X1"),
     "XRC2": ("rppd", 0.5, 3, "R2", "Y1"),
 }
 CAPACITORS = {
     # name: (side, top plate, bottom plate)
-    "XCM1": (17.3, "OUT", "R1"),
-    "XCM2": (17.3, "OUT", "R2"),
+    "XCM1": (19, "OUT", "R1"),
+    "XCM2": (19, "OUT", "R2"),
     "XCM3": (14.1, "M1", "X1"),
     "XCM4": (14.1, "M2", "Y1"),
 }
@@ -124,7 +129,7 @@ SUPPLIES = ("VDD", "VSS")
 # SPINES, LEFT TO RIGHT
 # Each net that leaves its channel runs up a Metal3 spine left of the rows. A bar is a grounded
 # shield: the high-impedance nodes and the inputs must not couple to each other along the spines.
-SPINES = ["VSS", "VDD", "EN", "RANGE", "ENB", "RANGEB", "RB", "BN1", "BP1", "REF", "TN", "TP", "BP2", "BP3",
+SPINES = ["VSS", "VDD", "EN", "RANGE", "ENB", "RANGEB", "RB", "RT", "RF", "BN1", "BP1", "REF", "TN", "TP", "BP2", "BP3",
           "M1", "M2", "R1", "R2", "|", "P1", "|", "BP4", "|", "N1", " ", "BN3", " ", "N2", " ", "BN4", " ", "BN2",
           "|", "INP", "|", "INN", "|", "X1", "|", "X2", "|", "Y1", "|", "Y2", "|", "OUT"]
 
@@ -382,14 +387,19 @@ def channel(nets, start):
     return positions, snap(y - SPACE)
 
 
+def island_x(islands, index):
+    """Left end of the index-th island from the row's start."""
+    return sum(island.width + ISLAND_GAP for island in islands[:index])
+
+
 def row_width(islands, stacked=()):
-    right = sum(island.width + ISLAND_GAP for island in islands) - ISLAND_GAP
-    return max([right] + [lift[0] + island.width for island, lift in stacked])
+    right = island_x(islands, len(islands)) - ISLAND_GAP
+    return max([right] + [island_x(islands, over) + island.width for island, (over, _) in stacked])
 
 
 def row(y, kind, islands, top, bottom, right, stacked=()):
     """Islands left to right from ROW_X over a channel of gate tracks, under a channel of strip tracks.
-    Stacked islands lie above the first ones, lifted by (dx, dy). Channels list the nearest track first.
+    Stacked islands lie above the first ones, each given as (island, (index of the one under it, lift)). Channels list the nearest track first.
     A transistor row has a tie along each side of its diffusions; its pins hop over the ties on Metal2."""
     bottom_tracks, edge = channel(bottom[::-1], y)
     ties = kind in "np"
@@ -404,8 +414,8 @@ def row(y, kind, islands, top, bottom, right, stacked=()):
         island.draw(x, device_y, top_pins, bottom_pins)
         x += island.width + ISLAND_GAP
         height = max(height, island.finger)
-    for island, (dx, dy) in stacked:
-        island.draw(ROW_X + dx, device_y + dy, top_pins, bottom_pins)
+    for island, (over, dy) in stacked:
+        island.draw(ROW_X + island_x(islands, over), device_y + dy, top_pins, bottom_pins)
         height = max(height, dy + island.finger)
     end = ROW_X + row_width(islands, stacked)
     if ties:
@@ -495,13 +505,16 @@ def tie(y, kind, right):
 # Rows from the bottom, each between ties: NMOS over substrate ties, then PMOS in one n-well.
 def floorplan():
     return [
-        # bias divider: XR2 with its terminals down, XR1 above it with its terminals up
-        ("r", [Resistor("XR2", "bottom")], ["REF", "VDD"], ["RB", "REF"], [(Resistor("XR1", "top"), (0, 1.5))]),
+        # steering reference: each divider's lower resistor with its terminals down, its upper one above it
+        # with its terminals up; the slow range's (XR2, XR1), then the fast range's (XR4, XR3)
+        ("r", [Resistor("XR2", "bottom"), Resistor("XR4", "bottom")], ["REF", "VDD", "RT"], ["RB", "REF", "RF"],
+         [(Resistor("XR1", "top"), (0, 1.5)), (Resistor("XR3", "top"), (1, 2.0))]),
         # NMOS input pair in the middle of its steering pair
         ("n", array([("XMN3", "XMN4"), ("XMN1", "XMN2")]), ["X1", "TN", "X2", "VDD"], ["INP", "TN", "INN", "REF"]),
         # NMOS tail, control inverters and range switches
-        ("n", [single(n) for n in ("XMN5", "XMN6", "XMC1", "XMR", "XMI1", "XMI3", "XMS1", "XMS3", "XMS6")],
-         ["VSS", "TN", "BN1", "RB", "ENB", "RANGEB", "OUT", "M1", "M2"], ["BN1", "ENB", "EN", "RANGE", "RANGEB"]),
+        ("n", [single(n) for n in ("XMN5", "XMN6", "XMC1", "XMR", "XMRF", "XMRE", "XMI1", "XMI3", "XMS1",
+                                   "XMS3", "XMS6")],
+         ["VSS", "TN", "BN1", "RB", "RF", "RS", "ENB", "RANGEB", "OUT", "M1", "M2"], ["BN1", "ENB", "EN", "RANGE", "RANGEB"]),
         # bottom mirror
         ("n", array([("XM11", "XM12")]) + [single(n) for n in ("XM29", "XMCN", "XMD8", "XMD6")],
          ["Y1", "VSS", "Y2", "N2", "BN2", "D"], ["D", "-", "VSS", "N2", "BN2", "ENB"]),
@@ -519,9 +532,10 @@ def floorplan():
         ("p", array([("XM5", "XM6")]) + [single("XM5D"), single("XMCP")],
          ["X1", "VDD", "X2", "-", "BP2", "BP3"], ["BP2", "VDD", "BP3"]),
         # PMOS tail, control inverters, range switches and clamps
-        ("p", [single(n) for n in ("XMP5", "XMP6", "XMC2", "XMI2", "XMI4", "XMS2", "XMS4", "XMS5", "XMD3", "XMD4",
-                                   "XMD5")],
-         ["VDD", "TP", "BP1", "ENB", "RANGEB", "OUT", "M1", "M2", "BP2", "BP3", "BP4"], ["BP1", "EN", "RANGE", "RANGEB"]),
+        ("p", [single(n) for n in ("XMP5", "XMP6", "XMC2", "XMRT", "XMI2", "XMI4", "XMS2", "XMS4", "XMS5", "XMD3",
+                                   "XMD4", "XMD5")],
+         ["VDD", "TP", "BP1", "RT", "ENB", "RANGEB", "OUT", "M1", "M2", "BP2", "BP3", "BP4"],
+         ["BP1", "EN", "RANGE", "RANGEB"]),
         # PMOS input pair in the middle of its steering pair
         ("p", array([("XMP3", "XMP4"), ("XMP1", "XMP2")]), ["Y1", "TP", "Y2", "VSS"], ["INP", "TP", "INN", "REF"]),
         "well",
