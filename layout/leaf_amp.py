@@ -125,6 +125,7 @@ TIE_ABOVE = 0.6           # diffusion to tie Activ over the strips' hop vias and
 TIE_PITCH = 15.0          # most room between two ties' centres; LU.b allows 20 um from a tie
 HOP_CLEAR = 0.8           # tie Activ to the nearest track: a hop's via and its spaces
 SUPPLIES = ("VDD", "VSS")
+LOOP_NODES = ("X1", "X2", "Y1", "Y2", "OUT")  # folding nodes and output: their tracks keep room from others
 
 # SPINES, LEFT TO RIGHT
 # Each net that leaves its channel runs up a Metal3 spine left of the rows. A bar is a grounded
@@ -376,11 +377,21 @@ class Resistor:
 
 
 # ROWS
+def quiet(nets):
+    """The channel's nets with an empty track's room between each loop node and its neighbours."""
+    spaced = []
+    for net in nets:
+        if spaced and spaced[-1] != "-" and net != "-" and (net in LOOP_NODES or spaced[-1] in LOOP_NODES):
+            spaced.append("-")
+        spaced.append(net)
+    return spaced
+
+
 def channel(nets, start):
     """Track centres upward from start, and the top edge of the last track. A dash keeps a track's room
     empty between two nodes that must not couple."""
     y, positions = start, {}
-    for net in nets:
+    for net in quiet(nets):
         if net != "-":
             positions[net] = snap(y + width_of(net) / 2)
         y += width_of(net) + SPACE
