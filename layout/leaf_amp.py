@@ -125,7 +125,7 @@ TIE_ABOVE = 0.6           # diffusion to tie Activ over the strips' hop vias and
 TIE_PITCH = 15.0          # most room between two ties' centres; LU.b allows 20 um from a tie
 HOP_CLEAR = 0.8           # tie Activ to the nearest track: a hop's via and its spaces
 SUPPLIES = ("VDD", "VSS")
-LOOP_NODES = ("X1", "X2", "Y1", "Y2", "OUT")  # folding nodes and output: their tracks keep room from others
+LOOP_NODES = ("X1", "X2", "Y1", "Y2", "OUT", "A", "B", "C")  # folding nodes and output: their tracks keep room from others
 
 # SPINES, LEFT TO RIGHT
 # Each net that leaves its channel runs up a Metal3 spine left of the rows. A bar is a grounded
