@@ -96,10 +96,10 @@ RESISTORS = {
 }
 CAPACITORS = {
     # name: (side, top plate, bottom plate)
+    "XCM4": (14.1, "M2", "Y1"),
     "XCM1": (19, "OUT", "R1"),
     "XCM2": (19, "OUT", "R2"),
     "XCM3": (14.1, "M1", "X1"),
-    "XCM4": (14.1, "M2", "Y1"),
 }
 PORTS = "VDD VSS INP INN OUT EN RANGE BP1 BP2 BP3 BP4 BN1 BN2 BN3 BN4".split()
 
