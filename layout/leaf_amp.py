@@ -125,7 +125,8 @@ TIE_ABOVE = 0.6           # diffusion to tie Activ over the strips' hop vias and
 TIE_PITCH = 15.0          # most room between two ties' centres; LU.b allows 20 um from a tie
 HOP_CLEAR = 0.8           # tie Activ to the nearest track: a hop's via and its spaces
 SUPPLIES = ("VDD", "VSS")
-LOOP_NODES = ("X1", "X2", "Y1", "Y2", "OUT", "A", "B", "C")  # folding nodes and output: their tracks keep room from others
+LOOP_NODES = ("X1", "X2", "Y1", "Y2", "OUT", "A", "B", "C")
+HIGH_NODES = ("X1", "X2", "Y1", "Y2", "OUT")  # their tracks run on Metal4, far from the substrate and the rows' metal  # folding nodes and output: their tracks keep room from others
 
 # SPINES, LEFT TO RIGHT
 # Each net that leaves its channel runs up a Metal3 spine left of the rows. A bar is a grounded
@@ -467,11 +468,16 @@ def row(y, kind, islands, top, bottom, right, stacked=()):
                 py = beyond
             draw.box(METAL[1], px - 0.08, py, px + 0.08, tracks[net])
             draw.via(1, px, tracks[net])
+            if net in HIGH_NODES:
+                # up to Metal4 through Via2 and Via3, on pads long enough for Metal2's and Metal3's least area
+                for level in (2, 3):
+                    draw.via(level, px, tracks[net])
+                    draw.box(METAL[level], px - 0.26, tracks[net] - 0.145, px + 0.26, tracks[net] + 0.145)
             reached.setdefault(net, []).append(px)
         for net, ty in tracks.items():
             if net not in reached and net not in spine_x and net not in riser_x:
                 raise SystemExit(f"row at y={y:g}: track {net} reaches nothing")
-            draw.track(net, ty, reached.get(net, []))
+            draw.track(net, ty, reached.get(net, []), level=4 if net in HIGH_NODES else 2)
 
     # a Metal1 strap right of the row joins its two ties to the ties between the rows
     if ties:
