@@ -125,13 +125,13 @@ TIE_ABOVE = 0.6           # diffusion to tie Activ over the strips' hop vias and
 TIE_PITCH = 15.0          # most room between two ties' centres; LU.b allows 20 um from a tie
 HOP_CLEAR = 0.8           # tie Activ to the nearest track: a hop's via and its spaces
 SUPPLIES = ("VDD", "VSS")
-LOOP_NODES = ("X1", "X2", "Y1", "Y2", "OUT", "A", "B", "C")
+LOOP_NODES = ("X1", "X2", "Y1", "Y2", "OUT", "A", "B", "C", "BP3")
 HIGH_NODES = ("X1", "X2", "Y1", "Y2", "OUT")  # their tracks run on Metal4, far from the substrate and the rows' metal  # folding nodes and output: their tracks keep room from others
 
 # SPINES, LEFT TO RIGHT
 # Each net that leaves its channel runs up a Metal3 spine left of the rows. A bar is a grounded
 # shield: the high-impedance nodes and the inputs must not couple to each other along the spines.
-SPINES = ["VSS", "VDD", "EN", "RANGE", "ENB", "RANGEB", "RB", "RT", "RF", "BN1", "BP1", "REF", "TN", "TP", "BP2", "BP3",
+SPINES = ["VSS", "VDD", "EN", "RANGE", "ENB", "RANGEB", "RB", "RT", "RF", "BN1", "BP1", "REF", "TN", "TP", "BP2", " ", "BP3", " ",
           "M1", "M2", "R1", "R2", "|", "P1", "|", "BP4", "|", "N1", " ", "BN3", " ", "N2", " ", "BN4", " ", "BN2",
           "|", "INP", "|", "INN", "|", "X1", "|", "X2", "|", "Y1", "|", "Y2", "|", "OUT"]
 
