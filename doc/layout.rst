@@ -57,7 +57,8 @@ Sizes
 Every device's W, L and finger count is in the tables at the top of the script. W and L follow the
 schematic. The finger count is the layout's own: a multiple of 4 where a pair is split about a row's
 centre, so the input and steering pairs have 4 and 12 fingers where the schematic has ng of 3 and 9
-(NMOS) or 10 and 30 (PMOS). LVS sums parallel fingers.
+(NMOS) or 10 and 30 (PMOS), and XMRT has two 8 um fingers, so that it is no taller than the
+PMOS tail's. LVS sums parallel fingers.
 
 A size change is made and checked in this order:
 
@@ -138,4 +139,4 @@ The schematic, with no wire loads, gave settle_fast 0.48 mV at tt and 0.39 mV at
 pm_fast 61.5 degrees at ff_hot and 70.3 at ff_cold (LEAF design failure notes, "Slow tail from the
 cascode gate line" and "Phase margin where the pairs hand over"). The wiring takes 1.3 degrees of
 the margin at ff_hot; the design target of 60 degrees on the drawn core is met by 0.17. ugf_spread
-misses as on the schematic, for the reason given there.
+misses as on the schematic, for the reason kept with the open items.
