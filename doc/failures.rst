@@ -154,3 +154,32 @@ Phase margin where the pairs hand over
   where the unity-gain frequency is highest. A smaller NMOS tail (28 um, 140 uA) gave 54.9 degrees
   and a Miller resistor of 2.1 kohm 55.6. Fix: Miller capacitors of 0.54 pF (19 um square): 61.5
   degrees at ff_hot, 70.3 at ff_cold, settle_fast 0.39 mV at ss_hot.
+
+sfdr_mismatch met on one draw only
+  The offset bench's 30 samples had given 62.9 dB at worst (0.9 dB of margin). The 300-sample run
+  (Offset over 300 mismatch samples) then found 11 of 300 samples below 62 dB, the worst 58.3 dB,
+  and once the amplifier gained the five devices of the fast-range REF divider, the same 30 seeds
+  drew other values and one sample read 60.9 dB; the divider's own mismatch is not the cause (its
+  resistors at 16 times the area gave 60.96 dB). Cause: the step between the NMOS and PMOS pairs'
+  offsets carries the folding current sources' mismatch divided by each pair's gm, and the NMOS
+  pair's gm is about 24 % above the PMOS pair's, so the bottom mirror XM11/XM12 (80 um^2 each)
+  does not cancel between the two regions. Attempts (schematic, ``signoff sim signoff/leaf.toml
+  offset --corner tt --schematic`` and ``stability --corner ff_hot``): the bottom mirror at
+  80u/4u, four times the area, 64.2 dB but pm_fast 45.8 degrees at ff_hot (its gates load the
+  mirror node D); at 56u/2.8u, twice the area, 62.6 dB but pm_fast 55.3 (about 53 once drawn);
+  28u/4u, the same gm at lower W/L, a systematic step of 15 mV (54.2 dB); the NMOS tail at
+  28 um (140 uA, gm balanced), 62.8 dB and pm_fast 62.9, but the slower NMOS-region slewing
+  raised the hold-node kick to 9 to 10.5 mV and settle_fast read held errors of 10.3 to 11.4 mV
+  at tt, ss_hot and ff_hot. Open: the row is pending with 60.9 dB on the 30 samples.
+
+Unity-gain frequency at the rails (open)
+  ugf_spread reads 22 to 33 % at four corners (schematic): within 150 mV of a rail the output
+  device carries its quiescent current at 0.1 V of drain-source voltage, in triode, and the loop
+  loses a third of its unity-gain frequency at ff_hot (56.7 MHz at mid-supply, 37.5 at 0.1 V and
+  36 at 3.5 V). Attempts with the 0.54 pF Miller capacitors (``signoff sim signoff/leaf.toml
+  stability --corner ff_hot``, schematic): output devices twice as wide at the same quiescent
+  current (XMPO 400u, XMNO 140u, the class-AB references scaled with them), for weak inversion at
+  the rail, 34.8 % (32.3 MHz at 0.1 V against 46.0 at mid-supply); three times as wide, 36.5 %.
+  The earlier attempt with wider outputs at a lower current gained 13 % at the rails but lost
+  the phase margin. At 105 C four thermal voltages are 0.13 V, above the 0.1 V that the rail
+  leaves, so weak inversion alone does not keep the output device saturated there.
