@@ -71,7 +71,7 @@ crossings: setup
 # the models' safe-operating-area warnings over a whole run at ff_cold
 swsoa: setup
 	@mkdir -p build
-	$(SIGNOFF) sim $(OUTSIDE) swsoa --corner ff_cold -j 1 --out build/swsoa > build/swsoa.log 2>&1; \
+	$(SIGNOFF) sim $(OUTSIDE) swsoa --corner ff_cold --schematic -j 1 --out build/swsoa > build/swsoa.log 2>&1; \
 		status=$$?; cat build/swsoa.log; \
 		$(PYTHON) -m leaf.soa report --file build/swsoa/spec/swsoa/ff_cold/soa.csv --output doc/swsoa.rst \
 			|| status=1; \

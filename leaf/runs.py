@@ -25,6 +25,7 @@ class Row:
 class SimLog:
     messages: dict  # (bench, corner) -> signoff's line of figures or its error
     rows: list
+    netlists: str = ""  # what signoff's closing line says was simulated, e.g. 'Extracted netlists'
 
     def failures(self):
         """Bench runs that printed an error in place of figures, and rows neither met nor missed."""
@@ -63,9 +64,11 @@ def read_sim_log(path):
     messages = {}
     rows = []
     ended = False
+    netlists = ""
     for line in path.read_text(errors="replace").splitlines():
         if line.startswith("Not a sign-off."):
             ended = True
+            netlists = line[len("Not a sign-off."):].split(";")[0].strip()
             continue
         found = ROW.match(line)
         if found:
@@ -82,7 +85,9 @@ def read_sim_log(path):
         raise RunError(f"{path}: signoff sim did not finish (no 'Not a sign-off.' line)")
     if not messages:
         raise RunError(f"{path}: no bench line")
-    return SimLog(messages, rows)
+    if not netlists:
+        raise RunError(f"{path}: signoff's closing line does not say which netlists ran")
+    return SimLog(messages, rows, netlists)
 
 
 def show(value):

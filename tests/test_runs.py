@@ -46,3 +46,13 @@ def test_unfinished_sim_log_fails(tmp_path):
         read_sim_log(path)
     with pytest.raises(RunError, match="no such log"):
         read_sim_log(tmp_path / "missing.log")
+
+
+def test_sim_log_names_its_netlists(tmp_path):
+    assert read_sim_log(CASES / "sim_crossing.log").netlists == "Schematic of leaf_bias, leaf_amp"
+    log = tmp_path / "extracted.log"
+    log.write_text("stability tt: pm_fast_deg=60.2\nNot a sign-off. Extracted netlists; runs in x\n")
+    assert read_sim_log(log).netlists == "Extracted netlists"
+    log.write_text("stability tt: pm_fast_deg=60.2\nNot a sign-off. ; runs in x\n")
+    with pytest.raises(RunError, match="does not say which netlists ran"):
+        read_sim_log(log)
