@@ -170,7 +170,10 @@ sfdr_mismatch met on one draw only
   28u/4u, the same gm at lower W/L, a systematic step of 15 mV (54.2 dB); the NMOS tail at
   28 um (140 uA, gm balanced), 62.8 dB and pm_fast 62.9, but the slower NMOS-region slewing
   raised the hold-node kick to 9 to 10.5 mV and settle_fast read held errors of 10.3 to 11.4 mV
-  at tt, ss_hot and ff_hot. Open: the row is pending with 60.9 dB on the 30 samples.
+  at tt, ss_hot and ff_hot. None went in. With the drawn core the 30 samples are drawn on the
+  extracted devices and give 62.8 dB at worst (``signoff run signoff/leaf.toml`` in CI), so the
+  row is met there; the schematic's 60.9 dB and the 300-sample run show that its margin rests on
+  the draw, which the offset record over 300 samples states.
 
 Unity-gain frequency at the rails (open)
   ugf_spread reads 22 to 33 % at four corners (schematic): within 150 mV of a rail the output
