@@ -116,3 +116,87 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
      - serious
      - The threshold is the held row's 10 mV.
      - tests/test_settle.py (held value 20 mV off reads 20 mV).
+
+Review 2
+--------
+
+A second review read the first cut's netlists and the waveforms of a clean-clone CI run at tt,
+ss_hot and ff_hot. "Extracted" is the CI run of ``make test`` with the drawn core (commit efaf29e),
+"schematic" the ``signoff sim ... --schematic`` run named in the README (commit 430dc05).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - 2.1
+     - Hold-node kick: after a step the input devices on the hold node move gate charge onto it as
+       the amplifier settles, 7 to 11 mV in the slow range, with odd harmonics in the sfdr record.
+     - serious
+     - The settle benches print the held error and the kick of every step, in both ranges. The
+       long hold found two slow tails (cascode gate line BP3, steering reference REF), now fixed
+       (design failure notes); the kick itself is not brought to the plan's 3 mV. Attempts on pair
+       geometry, the NMOS tail and the Miller capacitors are in the design failure notes.
+     - settle_fast and settle_slow (CI), schematic: largest kick 5.1 to 8.0 mV fast, 8.9 to
+       14.5 mV slow; settle_slow 10.6 to 15.7 mV and sfdr 58.6 to 65.3 dB extracted, both
+       pending.
+   * - 2.2
+     - The unity-gain frequency falls within 150 mV of a rail (output device in triode).
+     - serious
+     - Output devices two and three times wider at the same current did not help: at 105 C four
+       thermal voltages exceed the 0.1 V the rail leaves. Not fixed.
+     - stability (CI): ugf_spread 14.1 to 34.7 % extracted, pending.
+   * - 2.3
+     - Margins before drawing: settle_fast at most 1.1 mV, phase margin at least 60 degrees and
+       the kick at most 3 mV, at every corner on the schematic.
+     - serious
+     - BP3 at 20 uA, REF with a second 11 kohm divider in the fast range, Miller capacitors at
+       0.54 pF; the drawn core's loop tracks on Metal4 with room around them.
+     - Schematic: settle_fast 0.37 to 0.59 mV, pm_fast 61.9 to 79.8 degrees, met. Extracted:
+       settle_fast 0.44 to 0.80 mV, pm_fast 60.2 to 80.5. The kick target is missed (2.1).
+   * - 2.4
+     - signoff noted a transient operating-point fallback at some corners, which can leave the
+       clock generator's latch undecided.
+     - serious
+     - Nodesets on the non-overlap latch in its tracking state in the rig, rshunt of 1e12 ohm
+       in the options.
+     - CI report (report.json of ``signoff run signoff/leaf.toml``): no transient fallback note
+       at any corner of any bench, read by searching the report for it.
+   * - 2.5
+     - The stability bench broke the loop at INN behind 1 F, so OUT lost INN's gate load and the
+       margin read high.
+     - serious
+     - Loop gain at OUT by Middlebrook's double injection, two AC runs in one deck, loop closed at
+       DC.
+     - Compared once on the first cut at ff_hot: 55.6 degrees with the INN break, 53.1 with
+       double injection; the least margin moved from the NMOS region to 1.8 to 1.95 V.
+   * - 2.6
+     - The switch bench loaded the hold node with a linear 110 fF stand-in.
+     - minor
+     - The amplifier with its bias and the DAC load is the hold node's load; the bench runs at
+       every corner.
+     - Switch bench, schematic: pedestal 1.06 to 2.36 mV, hold-node SFDR 59.6 to 65.4 dB
+       (Sampling switch).
+   * - 2.7
+     - The switch had 0.69 and 0.65 dummies, not the specification's half-size dummy.
+     - serious
+     - Three recorded attempts; the third (input-side capacitor, PHI aligned with PHIB) is in the
+       design with half-size dummies.
+     - function (CI): held 1.2 to 3.7 mV extracted; switch bench pedestal at most 2.36 mV.
+   * - 2.8
+     - A sample settled to its value at the next rising edge may still be moving.
+     - serious
+     - Each settle bench repeats its steps with a 1 us (fast) or 5 us (slow) hold and counts the
+       larger error.
+     - tests/test_settle.py (a 5 mV, 100 ns tail reads 3.35 mV, failing); on the circuit it
+       found the BP3 and REF tails (settle_fast 3.80 mV at ss_hot before the fix, 0.79 mV
+       extracted after).
+   * - 2.9
+     - Stray run logs were committed at the root.
+     - minor
+     - Removed.
+     - ``git ls-files``.

@@ -28,19 +28,38 @@ Choice
 * Main devices: NMOS 24u/0.45u and PMOS 48u/0.4u, six fingers each. Minimum lengths, because
   channel charge times Ron grows as L squared. The PMOS is twice the NMOS to keep the Ron peak
   near 2 V low at 3.0 V supply.
-* Gate edges of 0.1 to 0.2 ns (0.07 ns at ff_cold), from drivers placed at the switch. PHIB lags
-  PHI by one stage (0.18 ns at tt), so the PMOS opens last.
-* Dummies of 0.69 (NMOS) and 0.65 (PMOS) of the main devices. With the 100 ohm source the VIN pin
-  dips while the gates fall and the hold node follows it through the switch that is still on, so
-  the hold side takes about two thirds of the channel charge at every corner. Faster edges do not
-  move this below 0.66. The specification's half-size dummy is not met; the three attempts at it
-  are below.
+* Gate edges of 0.1 to 0.26 ns, from drivers placed at the switch. A light first PHI stage lets
+  PHI fall as PHIB rises (PHIB 45 to 70 ps ahead at tt, ss_cold and ss_hot).
+* Half-size dummies (NMOS 12u/0.45u, PMOS 24u/0.4u, three fingers each), as the specification
+  asks, with a 30 x 30 um cap_cmim from VIN to VSS inside the switch. With the 100 ohm source
+  alone the VIN pin dips while the gates fall and the hold node takes about two thirds of the
+  channel charge; the input-side capacitor makes both sides alike, so the split is even. This is
+  the third attempt below, taken into the design once the amplifier's REF and cascode line
+  recovered fast (see Results).
 
 Results with the amplifier as load
 ----------------------------------
 
-Schematic, ``signoff sim signoff/leaf.toml switch --corner CORNER``, committed switch and clock
-generator.
+Schematic, ``signoff sim signoff/leaf.toml switch --corner CORNER --schematic`` in one run over
+the five corners (commit 430dc05): half-size dummies, input-side capacitor and aligned gates.
+
+=========  ==============  =============  ============  ===========  ==============  =================
+Corner     Pedestal, max   Off its line   Hold SFDR     CLK to PHI   Clock current   Ron low/peak/top
+=========  ==============  =============  ============  ===========  ==============  =================
+tt         1.55 mV         0.40 mV        63.1 dB       0.78 ns      31.4 uA         61/162/101 ohm
+ss_cold    1.06 mV         0.28 mV        61.6 dB       0.85 ns      26.5 uA         53/221/126 ohm
+ss_hot     1.41 mV         0.34 mV        59.6 dB       1.09 ns      27.4 uA         89/255/159 ohm
+ff_cold    1.85 mV         0.53 mV        65.4 dB       0.58 ns      36.6 uA         43/104/67 ohm
+ff_hot     2.36 mV         0.56 mV        63.7 dB       0.75 ns      37.1 uA         69/131/88 ohm
+=========  ==============  =============  ============  ===========  ==============  =================
+
+In the same run the power-down part reads 0.035 to 0.185 mV peak to peak on the hold node and 0.55
+to 1.09 uA in the clock generator. CLK to PHI is 1.09 ns at ss_hot, 0.09 ns over the settling
+budget's 1 ns (Architecture, fast settling); settle_fast holds there with 0.79 mV on the extracted
+core.
+
+The figures below, down to the attempts, are from the switch with 0.69 and 0.65 dummies, before
+the change.
 
 =========  ==============  =============  ============  ===========  ==============  =================
 Corner     Pedestal, max   Off its line   Hold SFDR     CLK to PHI   Clock current   Ron low/peak/top
