@@ -28,8 +28,9 @@ Operating point with the switch open
   Cause: with the switch open the hold node has no DC path. Fix: every bench starts in tracking
   (CLK high), and the wakeup bench starts active and spends 1 us in power-down before enable.
   signoff still notes a transient fallback for the function, settle_fast, wakeup, sfdr and supply
-  benches at some corners. ``rshunt=1e12`` removed it in one of the kick attempts below, and is
-  not in this circuit's configuration yet.
+  benches at some corners. Fix: ``rshunt=1e12`` in the configuration's options and nodesets on
+  the non-overlap latch in its tracking state (bench/rig.spice); the CI run's report has no such
+  note at any corner.
 
 Operating point with the bias loop at zero
   Some mismatch samples of the offset sweep stopped with "trouble with node iref". Cause: the
