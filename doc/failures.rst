@@ -187,3 +187,31 @@ Unity-gain frequency at the rails (open)
   The earlier attempt with wider outputs at a lower current gained 13 % at the rails but lost
   the phase margin. At 105 C four thermal voltages are 0.13 V, above the 0.1 V that the rail
   leaves, so weak inversion alone does not keep the output device saturated there.
+
+Hold-node kick, measured by parts (open)
+  A 0 V source in series with the gates of XMN1 and XMP1, in copies of the settle decks at tt
+  (plain ngspice), integrated from 0.5 ns after the sampling edge to the next rising edge, step
+  minus static, accounts for 90 to 95 % of the kick. The overlap part is the model's cgsol and
+  cgdol times the terminal's travel; the inversion part is the rest. Fast range (lag at the edge
+  0.05 to 0.15 V): inversion charge of the device that conducts, 3.0 to 5.1 mV, overlap under
+  0.45 mV per device (TN and TP move about 0.05 V). Slow range (lag 1.0 to 1.76 V, both pairs fully
+  switched): inversion 5 to 7.5 mV, overlap of the device that is off 2.2 to 3.5 mV while its tail
+  travels 0.45 to 0.72 V (TP 1.64 to 2.36 V on the 0.1 to 1.2 V step). Three attempts on the pair
+  geometry and the compensation (``signoff sim signoff/leaf.toml BENCH --corner C``, schematic):
+
+  * NMOS pair 60u/1.1u, PMOS 100u/0.7u, 0.54 pF: fast kick 0.3 to 1.75 mV at tt, slow 3.6 to
+    9.8 mV, but pm_fast 48.8 degrees at ff_hot; at 0.69 pF the margin came back (62.3) and the
+    fast kick too (4.9 to 5.8 mV), since the lag at the edge grew from 0.03 to 0.22 V.
+  * NMOS 45u/1.5u, PMOS 100u/0.7u, 0.58 pF: sfdr 65.4 dB at tt and 67.8 at ff_hot, sfdr_mismatch
+    63.2 dB, but pm_fast 38.0 degrees at ss_cold and 46.2 at ff_cold, and settle_fast 11.2 mV at
+    ff_hot (12.3 mV kick while still slewing at the edge).
+  * NMOS 45u/1.5u (steering 135u), PMOS 70u/0.7u (steering 210u), 0.56 pF, Miller resistors
+    1.25 kohm (1.6 kohm put the zero inside the loop: 29 degrees at ff_cold with wcs passives):
+    fast kick at most 3.1 mV at tt and 7.7 mV at ff_hot, slow up to 10.2 mV; settle_slow 0.09 mV
+    at tt and 11.4 mV at ff_hot; sfdr 65.9 dB at tt and 67.2 at ff_hot; sfdr_mismatch 65.2 dB;
+    settle_fast 0.12 to 0.34 mV, held at most 4.8 mV, idd within limits; but pm_fast 56.6 degrees
+    at ff_hot on the schematic, where the drawn core costs about 1.7 degrees (61.9 against 60.2
+    today), and ugf_spread 37 % at tt and 58 % at ss_cold, since the short PMOS pair puts the
+    PMOS region near 155 MHz at ss_cold. Not taken into the design, because pm_fast would fall
+    below 55 degrees on the extracted core. It is the start for the next iteration, with the
+    compensation reworked for the higher PMOS gm.
