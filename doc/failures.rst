@@ -158,7 +158,7 @@ Phase margin where the pairs hand over
 
 sfdr_mismatch met on one draw only
   The offset bench's 30 samples had given 62.9 dB at worst (0.9 dB of margin). The 300-sample run
-  (Offset over 300 mismatch samples) then found 11 of 300 samples below 62 dB, the worst 58.3 dB,
+  (Offset over 300 mismatch samples) then found 11 of 300 samples below 62 dB, the worst 58.3 dB (59.3 dB on the drawn core),
   and once the amplifier gained the five devices of the fast-range REF divider, the same 30 seeds
   drew other values and one sample read 60.9 dB; the divider's own mismatch is not the cause (its
   resistors at 16 times the area gave 60.96 dB). Cause: the step between the NMOS and PMOS pairs'

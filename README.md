@@ -112,7 +112,9 @@ The hold-node kick sets settle_slow and sfdr (`doc/failures.rst`).
 Records made outside CI, each by a make target that writes its file: `make crossings`
 (`doc/crossings.rst`, each block's shortest bench at the corner crossings), `make swsoa`
 (`doc/swsoa.rst`, the devices over their voltage ratings at ff_cold, schematic) and
-`make offset300` (`doc/offset300.rst`, the offset bench on 300 mismatch samples). Their
+`make offset300` (`doc/offset300.rst`, the offset bench on 300 mismatch samples: the offset
+rows hold, and sfdr_mismatch, a row on the 30 samples that CI runs, reads below 62 dB on 11 of
+the 300, worst 59.3 dB). Their
 configuration, `signoff/outside/leaf_outside.toml`, sits outside the folder that `make test` reads.
 The switch bench's figures at every corner are in `doc/switch.rst`.
 
