@@ -93,6 +93,8 @@ end
 
 * FIGURES
 let sinks = fast[0,3]
+* BP3, the PMOS cascode gate line, is four copies of a sink by design; the spread compares units
+let sinks[2] = sinks[2] / 4
 let sources = fast[4,7]
 let ibp_fast_ua = 1e6 * fast[0]
 let ibn_fast_ua = 1e6 * fast[4]
