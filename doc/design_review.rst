@@ -121,7 +121,7 @@ Review 2
 --------
 
 A second review read the first cut's netlists and the waveforms of a clean-clone CI run at tt,
-ss_hot and ff_hot. "Extracted" is the CI run of ``make test`` with the drawn core (commit efaf29e),
+ss_hot and ff_hot. "Extracted" is the CI run of ``make test`` with the drawn core (commit 084e2a3),
 "schematic" the ``signoff sim ... --schematic`` run named in the README (commit 430dc05).
 
 .. list-table::

@@ -51,7 +51,8 @@ simulated from their schematics with estimated wire loads.
 ## Results
 
 Two runs give the figures. **Extracted**: the CI run `signoff run signoff/leaf.toml` of `make test`
-on a clean clone (commit efaf29e), in which leaf_amp is simulated from its extracted netlist (LVS
+on a clean clone (commit 084e2a3; the run took 1263 s and ended SIGNOFF OPEN for leaf and
+SIGNOFF PASS for leaf_amp), in which leaf_amp is simulated from its extracted netlist (LVS
 matched, capacitance extracted) and the other blocks from their schematics. **Schematic**: the same
 benches with every block from its schematic, `signoff sim signoff/leaf.toml function settle_fast
 settle_slow sfdr stability offset wakeup supply powerdown switch bias --schematic -j 3` (commit
