@@ -38,19 +38,19 @@ def parse(argv):
     return parser.parse_args(argv)
 
 
-def collect(folder, benches, corners, known, netlists=None):
-    """For each crossing: its rows, each bench's figures, and whatever could not be read; the
-    netlists that signoff named go into netlists, where given."""
+def collect(folder, benches, corners, known):
+    """For each crossing: its rows, each bench's figures, whatever could not be read, and the
+    netlists that signoff named."""
     results = {}
-    netlists = {} if netlists is None else netlists
     for corner in corners:
         if corner not in known:
             raise RunError(f"{corner} is not a corner of the configuration")
         problems = []
+        netlists = "not read"
         try:
             log = read_sim_log(folder / f"{corner}.log")
             rows = log.rows
-            netlists[corner] = log.netlists
+            netlists = log.netlists
             problems += log.failures()
         except RunError as error:
             rows = []
@@ -63,7 +63,7 @@ def collect(folder, benches, corners, known, netlists=None):
             except RunError as error:
                 figures[bench] = None
                 problems.append(str(error))
-        results[corner] = (rows, figures, problems)
+        results[corner] = (rows, figures, problems, netlists)
     return results
 
 
@@ -87,20 +87,20 @@ def read_config(config):
     return owners, corners
 
 
-def write(results, benches, row_benches, corners, netlists=None):
+def write(results, benches, row_benches, corners):
     lines = [HEADER.format(benches=" ".join(benches))]
-    for corner in results:
+    for corner, (_, _, _, netlists) in results.items():
         found = corners[corner]
         passives = "/".join(sorted({found.get(kind, "typical") for kind in ("res", "cap")}))
         lines += [f"   * - {corner}", f"     - {found['process']}", f"     - {found['vdd']:.1f} V",
                   f"     - {found['temp']:g} C", f"     - {passives}",
-                  f"     - {(netlists or {}).get(corner, 'not read')}"]
+                  f"     - {netlists}"]
     lines.append("")
 
     lines.append("\nSummary\n-------\n")
-    failed = [corner for corner, (_, _, problems) in results.items() if problems]
+    failed = [corner for corner, (_, _, problems, _) in results.items() if problems]
     missed = []
-    for corner, (rows, _, _) in results.items():
+    for corner, (rows, _, _, _) in results.items():
         missed += [f"{row.name} at {corner} ({row.text})" for row in rows if row.status == "missed"]
     if failed:
         lines.append("Runs that could not be made or read: " + ", ".join(failed) + ".\n")
@@ -118,7 +118,7 @@ def write(results, benches, row_benches, corners, netlists=None):
         lines += [title, "-" * len(title), ""]
         lines += [".. list-table::", "   :header-rows: 1", "   :widths: 15 55 30", "",
                   "   * - Crossing", "     - Figures", "     - Rows"]
-        for corner, (rows, figures, problems) in results.items():
+        for corner, (rows, figures, _, _) in results.items():
             found = figures.get(bench)
             if found is None:
                 text = "run failed or not read (see Failures)"
@@ -129,7 +129,7 @@ def write(results, benches, row_benches, corners, netlists=None):
             lines += [f"   * - {corner}", f"     - {text}", f"     - {verdict}"]
         lines.append("")
 
-    problems = [f"{corner}: {problem}" for corner, (_, _, found) in results.items() for problem in found]
+    problems = [f"{corner}: {problem}" for corner, (_, _, found, _) in results.items() for problem in found]
     if problems:
         lines += ["Failures", "--------", ""]
         lines += [f"- {problem}" for problem in problems]
@@ -142,12 +142,11 @@ def main(argv=None):
     folder = Path(args.folder)
     try:
         owners, corners = read_config(args.config)
-        netlists = {}
-        results = collect(folder, args.benches, args.corners, corners, netlists)
+        results = collect(folder, args.benches, args.corners, corners)
     except RunError as error:
         print(f"crossings: {error}", file=sys.stderr)
         return 1
-    text, problems = write(results, args.benches, owners, corners, netlists)
+    text, problems = write(results, args.benches, owners, corners)
     Path(args.output).write_text(text)
     for problem in problems:
         print(f"crossings: {problem}", file=sys.stderr)
