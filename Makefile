@@ -8,7 +8,8 @@ OUTSIDE := signoff/outside/leaf_outside.toml
 CROSSINGS := sf fs ff_hot_3v0 ss_cold_3v6 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := bias switch stability function
 
-.PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300 layout layout-png
+.PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300 layout layout-png \
+	model-records
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -85,3 +86,16 @@ offset300: setup
 		cat build/offset300.log
 	$(PYTHON) -m leaf.mismatch --output doc/offset300.rst \
 		--run 30 build/offset30 build/offset30.log --run 300 build/offset300 build/offset300.log
+
+# long records with the real-number model at tt: its figures from the model bench, one point of each
+# curve against the sfdr bench and its slow-range twin
+model-records: setup layout
+	@mkdir -p build/records
+	$(SIGNOFF) sim $(CONFIG) model sfdr --corner tt -j 2 --out build/records/tt > build/records/tt.log 2>&1; \
+		cat build/records/tt.log
+	$(SIGNOFF) sim $(OUTSIDE) sfdr_slow --corner tt -j 1 --out build/records/sfdr_slow \
+		> build/records/sfdr_slow.log 2>&1; cat build/records/sfdr_slow.log
+	$(PYTHON) -m leaf.records --model-run build/records/tt/spec/model/tt --fast-tone build/records/tt/spec/sfdr/tt \
+		--slow-tone build/records/sfdr_slow/spec/sfdr_slow/tt --folder build/records --output doc/model_records.rst \
+		--command "make model-records"
+

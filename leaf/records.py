@@ -1,0 +1,281 @@
+"""Long records with the real-number model, too long for CI (make model-records).
+
+Spectra of 4096 held samples against input frequency up to Nyquist and against amplitude in both
+ranges, and the held error against VIN in 1 mV steps in the fast range. The model takes its
+figures from a model bench run (leaf_params.txt) and runs with its noise estimate from .noise on.
+One point of each curve is compared with a transistor run: the sfdr bench and its slow-range twin
+(noise off, on the transistors' own 128 samples), and the model bench's ramp.
+"""
+
+import argparse
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from leaf.model_bench import BenchError, ROOT, run_model
+from leaf.model_figures import read_model_samples
+from leaf.runs import read_figures, RunError
+from leaf.sampling import find_samples
+from leaf.spectrum import sfdr_db
+from leaf.wave import WaveError, read_wave
+
+SAMPLES = 4096
+WARMUP = 16
+RANGES = {
+    # period, model time step; the slow range's dynamics are about eight times slower
+    "fast": (100e-9, 50e-12),
+    "slow": (1e-6, 400e-12),
+}
+FREQUENCIES = [0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.45, 0.49]  # of the sampling rate
+AMPLITUDES = [0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 2.8, 3.0]  # Vpp; 3.1 Vpp spans 0.1 V to VDD-0.1 V at 3.3 V
+TONE = 2.8  # Vpp of the frequency sweep
+NEAR = 0.1  # of the sampling rate, the amplitude sweep's tone (13/128 in the sfdr bench)
+
+
+def coherent(fraction, count=SAMPLES):
+    """Odd bin nearest to fraction * count, so that the record holds whole cycles and no bin repeats."""
+    odd = 2 * round((fraction * count - 1) / 2) + 1
+    return min(max(odd, 1), count // 2 - 1)
+
+
+def clock(period):
+    return period / 2 + 5.5e-9  # first falling edge, as the benches' pulse sources give it
+
+
+def write_tone(path, speed, offset, amplitude, frequency, count):
+    period, _ = RANGES[speed]
+    fall = clock(period)
+    stop = fall + (count - 1) * period + period / 2 + 10e-9
+    path.write_text(
+        f"clock {fall:.6e} {period / 2:.6e} {period:.6e}\nrange {int(speed == 'fast')}\nstop {stop:.6e}\n"
+        f"tone {offset:.6f} {amplitude:.6f} {frequency:.9e}\n"
+    )
+
+
+def write_staircase(path, levels):
+    period, _ = RANGES["fast"]
+    fall = clock(period)
+    lines = [f"clock {fall:.6e} {period / 2:.6e} {period:.6e}", "range 1",
+             f"stop {fall + (len(levels) - 1) * period + period / 2 + 10e-9:.6e}", f"pwl 0 {levels[0]:.6f}"]
+    for index in range(1, len(levels)):
+        change = fall + period / 2 + (index - 1) * period + 5e-9
+        lines += [f"pwl {change:.6e} {levels[index - 1]:.6f}", f"pwl {change + 1e-9:.6e} {levels[index]:.6f}"]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def spectrum(held):
+    """SFDR and SINAD (dB) of a coherent record, no window, DC excluded."""
+    held = np.asarray(held, dtype=float)
+    power = np.abs(np.fft.rfft(held - np.mean(held)))[1:] ** 2
+    fundamental = int(np.argmax(power))
+    rest = np.sum(power) - power[fundamental]
+    if rest <= 0:
+        raise WaveError("the record has nothing but its tone")
+    return sfdr_db(held), 10 * math.log10(power[fundamental] / rest)
+
+
+def model_run(folder, parameters, speed, write, noise=True):
+    folder.mkdir(parents=True, exist_ok=True)
+    write(folder / "stimulus.txt")
+    _, step = RANGES[speed]
+    run_model(folder, parameters, folder / "stimulus.txt", folder / "held.txt", noise=noise, step=step)
+    return read_model_samples(folder / "held.txt")
+
+
+def tone_record(folder, parameters, vdd, speed, frequency_bin, amplitude):
+    period, _ = RANGES[speed]
+    frequency = frequency_bin / (SAMPLES * period)
+    edges, _, held = model_run(
+        folder, parameters, speed,
+        lambda path: write_tone(path, speed, vdd / 2, amplitude / 2, frequency, WARMUP + SAMPLES),
+    )
+    if len(held) < WARMUP + SAMPLES:
+        raise WaveError(f"{folder}: {len(held)} samples, {WARMUP + SAMPLES} expected")
+    sfdr, sinad = spectrum(held[WARMUP:WARMUP + SAMPLES])
+    return {"range": speed, "freq_hz": frequency, "vpp": amplitude, "sfdr_db": sfdr, "sinad_db": sinad}
+
+
+def transistor_tone(run_folder, speed):
+    """SFDR of a transistor tone record (the sfdr bench or its slow twin: 13 of 128, 2.8 Vpp) and the
+    model's on the same 128 samples, its noise off as ngspice's transient is silent."""
+    try:
+        figures = read_figures(run_folder)
+    except RunError as error:
+        raise WaveError(str(error)) from None
+    if "sfdr_db" not in figures:
+        raise WaveError(f"{run_folder}: no sfdr_db")
+    wave = read_wave(Path(run_folder) / "wave.txt")
+    samples = find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), wave.column("v(vout)"))
+    return figures["sfdr_db"], len(samples)
+
+
+def check_tone(folder, parameters, vdd, speed, run_folder):
+    transistor, count = transistor_tone(run_folder, speed)
+    period, _ = RANGES[speed]
+    frequency = 13 / (128 * period)
+    _, _, held = model_run(folder, parameters, speed,
+                           lambda path: write_tone(path, speed, vdd / 2, 1.4, frequency, count), noise=False)
+    if len(held) < 10 + 128:
+        raise WaveError(f"{folder}: {len(held)} samples, 138 expected")
+    return {"range": speed, "freq_hz": frequency, "model_db": sfdr_db(held[10:138]), "transistor_db": transistor}
+
+
+def held_error(folder, parameters, vdd):
+    """Held minus input over 0.1 V to VDD-0.1 V in 1 mV steps, one sample a level, noise off: the
+    noise estimate would bury the curve, and its rms is a figure of its own."""
+    levels = np.round(np.arange(0.1, vdd - 0.1 + 0.5e-3, 1e-3), 6)
+    levels = np.concatenate(([levels[0]] * 4, levels))
+    _, inputs, held = model_run(folder, parameters, "fast", lambda path: write_staircase(path, levels), noise=False)
+    return inputs[4:], held[4:] - inputs[4:]
+
+
+def ramp_check(model_run_folder, inputs, errors):
+    """The model bench's ramp: its transistor held errors against the record's at the same levels."""
+    text = (Path(model_run_folder) / "command.log").read_text(errors="replace")
+    rows = []
+    for line in text.splitlines():
+        if line.startswith("ramp ") and "transistors" in line:
+            fields = line.replace(",", "").split()
+            rows.append((float(fields[1]), float(fields[4])))
+    if not rows:
+        raise WaveError(f"{model_run_folder}: the model bench's log has no ramp lines")
+    checks = []
+    for level, transistor in rows[len(rows) // 2:len(rows) // 2 + 1]:  # the level nearest mid-supply
+        index = int(np.argmin(np.abs(inputs - level)))
+        checks.append({"vin_v": inputs[index], "model_mv": errors[index] * 1e3, "transistor_mv": transistor})
+    return checks
+
+
+def write_csv(path, rows, columns):
+    with open(path, "w") as out:
+        out.write(",".join(columns) + "\n")
+        for row in rows:
+            out.write(",".join(f"{row[name]}" if isinstance(row[name], str) else f"{row[name]:.6g}"
+                               for name in columns) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m leaf.records", description=__doc__.splitlines()[0])
+    parser.add_argument("--model-run", required=True, help="the model bench's run folder (leaf_params.txt)")
+    parser.add_argument("--fast-tone", required=True, help="run folder of the sfdr bench at the same corner")
+    parser.add_argument("--slow-tone", required=True, help="run folder of the slow-range sfdr bench")
+    parser.add_argument("--folder", required=True, help="where the records' runs and CSV files go")
+    parser.add_argument("--output", required=True, help="the record in reStructuredText")
+    parser.add_argument("--command", required=True, help="the command that made the runs, for the record")
+    parser.add_argument("--jobs", type=int, default=4)
+    args = parser.parse_args(argv)
+
+    folder = Path(args.folder)
+    parameters = Path(args.model_run) / "leaf_params.txt"
+    try:
+        vdd = next(float(line.split()[1]) for line in parameters.read_text().splitlines()
+                   if line.startswith("vdd_v "))
+        jobs = []
+        for speed in RANGES:
+            for fraction in FREQUENCIES:
+                jobs.append(("freq", speed, coherent(fraction), TONE))
+            for amplitude in AMPLITUDES:
+                jobs.append(("amp", speed, coherent(NEAR), amplitude))
+
+        def one(job):
+            kind, speed, frequency_bin, amplitude = job
+            return kind, tone_record(folder / f"{kind}_{speed}_{frequency_bin}_{amplitude:g}", parameters, vdd,
+                                     speed, frequency_bin, amplitude)
+
+        with ThreadPoolExecutor(args.jobs) as pool:
+            results = list(pool.map(one, jobs))
+            checks = list(pool.map(
+                lambda item: check_tone(folder / f"check_{item[0]}", parameters, vdd, *item),
+                [("fast", args.fast_tone), ("slow", args.slow_tone)]))
+        inputs, errors = held_error(folder / "held_error", parameters, vdd)
+        held_checks = ramp_check(args.model_run, inputs, errors)
+    except (BenchError, WaveError, OSError, ValueError, StopIteration) as error:
+        print(f"leaf.records: {error}", file=sys.stderr)
+        return 1
+
+    frequency_rows = [row for kind, row in results if kind == "freq"]
+    amplitude_rows = [row for kind, row in results if kind == "amp"]
+    write_csv(folder / "sfdr_freq.csv", frequency_rows, ["range", "freq_hz", "sfdr_db"])
+    write_csv(folder / "sfdr_amp.csv", amplitude_rows, ["range", "vpp", "sfdr_db"])
+    write_csv(folder / "sfdr_check.csv", checks, ["range", "freq_hz", "model_db", "transistor_db"])
+    write_csv(folder / "held_error.csv", [{"vin_v": v, "held_error_mv": e * 1e3} for v, e in zip(inputs, errors)],
+              ["vin_v", "held_error_mv"])
+    write_csv(folder / "held_error_check.csv", held_checks, ["vin_v", "model_mv", "transistor_mv"])
+    Path(args.output).write_text(report(args, frequency_rows, amplitude_rows, checks, inputs, errors, held_checks))
+    print(f"wrote {args.output}")
+    return 0
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+def report(args, frequency_rows, amplitude_rows, checks, inputs, errors, held_checks):
+    corner = Path(args.model_run).name
+    text = [
+        "Long records with the model",
+        "===========================",
+        "",
+        "This file is generated by ``make model-records`` (``leaf/records.py``). Do not edit it.",
+        "",
+        f"Every figure below comes from the real-number model (``model/leaf_model.sv`` under Icarus), with",
+        f"the figures that the model bench took from the transistors at {corner} (its run folder",
+        f"``{args.model_run}``), unless it says transistor. Runs: ``{args.command}``.",
+        "The noise in the spectra is an estimate from .noise (kT/C of the hold node and the follower's",
+        "output noise, drawn from a fixed seed), since ngspice has no periodic noise analysis; SINAD",
+        "includes it. Each spectrum has 4096 samples after 16 warm-up samples, a coherent tone in an",
+        "odd bin, no window.",
+        "",
+        "SFDR against input frequency, 2.8 Vpp about mid-supply",
+        "------------------------------------------------------",
+        "",
+        table(["Range", "Frequency (kHz)", "SFDR (dB)", "SINAD (dB)"],
+              [[r["range"], f"{r['freq_hz'] / 1e3:.2f}", f"{r['sfdr_db']:.1f}", f"{r['sinad_db']:.1f}"]
+               for r in frequency_rows]),
+        "SFDR against amplitude, tone near a tenth of the sampling rate",
+        "--------------------------------------------------------------",
+        "",
+        table(["Range", "Frequency (kHz)", "Amplitude (Vpp)", "SFDR (dB)", "SINAD (dB)"],
+              [[r["range"], f"{r['freq_hz'] / 1e3:.2f}", f"{r['vpp']:g}", f"{r['sfdr_db']:.1f}", f"{r['sinad_db']:.1f}"]
+               for r in amplitude_rows]),
+        "Checks against transistor runs",
+        "------------------------------",
+        "",
+        "The sfdr bench (fast range, extracted core) and its slow-range twin ``sfdr_slow`` (the outside",
+        "configuration) at the same corner, 2.8 Vpp at 13/128 of the sampling rate, 128 samples. The model",
+        "runs on the same 128 samples with its noise off, as ngspice's transient is silent.",
+        "",
+        table(["Range", "Frequency (kHz)", "Model SFDR (dB)", "Transistor SFDR (dB)", "Model minus transistor (dB)"],
+              [[c["range"], f"{c['freq_hz'] / 1e3:.2f}", f"{c['model_db']:.1f}", f"{c['transistor_db']:.1f}",
+                f"{c['model_db'] - c['transistor_db']:+.1f}"] for c in checks]),
+        "Held error against VIN, fast range, 1 mV steps",
+        "----------------------------------------------",
+        "",
+        f"{len(inputs)} levels from {inputs[0]:.3f} V to {inputs[-1]:.3f} V, one sample a level, a new level at each",
+        "rising CLK edge, with the model's noise off (its estimate is in the spectra's SINAD). Held error",
+        "is the held VOUT minus the input at the sampling edge.",
+        "",
+        table(["Figure", "Value"], [
+            ["largest held error (mV)", f"{np.max(np.abs(errors)) * 1e3:.3f}"],
+            ["at VIN (V)", f"{inputs[int(np.argmax(np.abs(errors)))]:.3f}"],
+            ["mean held error (mV)", f"{np.mean(errors) * 1e3:.3f}"],
+            ["rms about the mean (mV)", f"{np.std(errors) * 1e3:.3f}"],
+        ]),
+        "Check against the model bench's transistor ramp, at its level nearest mid-supply:",
+        "",
+        table(["VIN (V)", "Model (mV)", "Transistors (mV)", "Difference (mV)"],
+              [[f"{c['vin_v']:.3f}", f"{c['model_mv']:+.3f}", f"{c['transistor_mv']:+.3f}",
+                f"{c['model_mv'] - c['transistor_mv']:+.3f}"] for c in held_checks]),
+    ]
+    return "\n".join(text)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
