@@ -27,6 +27,10 @@ set pm_slow = 360
 set spread_max = 0
 let levels = floor((supply - 0.2)/0.05 + 0.5) + 1
 
+* TABLE FOR THE DATASHEET
+* One row per level and range, written beside the printed figures; the reference run adds none.
+echo "range level_v ugf_hz pm_deg" > stability.txt
+
 * FAST, THEN SLOW
 * Index -1 is the mid-supply reference of the fast range. Results are kept in control variables,
 * which outlive each destroyed plot, and a measure that finds nothing leaves an undefined vector,
@@ -68,6 +72,7 @@ foreach mode 1 0
     if index < 0
       set ugf_mid = $&ugf
     else
+      echo "$mode $&level $&ugf $&margin" >> stability.txt
       if $mode = 1
         if margin < $pm_fast
           set pm_fast = $&margin
