@@ -7,8 +7,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 OUTSIDE := signoff/outside/leaf_outside.toml
 CROSSINGS := sf fs ff_hot_3v0 ss_cold_3v6 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := bias switch stability function
+DATASHEET_EXTRACTED := settle_fast settle_slow sfdr stability
+DATASHEET_SCHEMATIC := settle_fast settle_slow
 
-.PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300 layout layout-png
+.PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300 layout layout-png \
+	datasheet-runs datasheet
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -85,3 +88,19 @@ offset300: setup
 		cat build/offset300.log
 	$(PYTHON) -m leaf.mismatch --output doc/offset300.rst \
 		--run 30 build/offset30 build/offset30.log --run 300 build/offset300 build/offset300.log
+
+# the runs that the datasheet's plots are drawn from, at tt: the drawn core from its extracted netlist,
+# and the settling benches again on the schematic
+datasheet-runs: layout
+	@mkdir -p build/datasheet
+	$(SIGNOFF) sim $(CONFIG) $(DATASHEET_EXTRACTED) --corner tt -j 2 --out build/datasheet/extracted \
+		> build/datasheet/extracted.log 2>&1; cat build/datasheet/extracted.log
+	$(SIGNOFF) sim $(CONFIG) $(DATASHEET_SCHEMATIC) --corner tt --schematic -j 2 --out build/datasheet/schematic \
+		> build/datasheet/schematic.log 2>&1; cat build/datasheet/schematic.log
+	$(PYTHON) -m leaf.datasheet --runs build/datasheet --check
+
+# the datasheet's plots, from datasheet-runs, offset300 and the model's records in build/records;
+# PLOTS="name ..." draws some of them
+datasheet: setup
+	$(PYTHON) -m leaf.datasheet --runs build/datasheet --offset300 build/offset300 --records build/records \
+		--output doc $(if $(PLOTS),--plots $(PLOTS))
