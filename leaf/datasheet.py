@@ -301,7 +301,7 @@ def offset_hist(args, limits):
     figures = {name: np.array([values[name] for values in samples.values()]) for name in ("vos_max_mv", "vos_min_mv")}
     edges = np.linspace(min(map(np.min, figures.values())), max(map(np.max, figures.values())), 31)
     fig, axes = figure(f"Highest and lowest offset over 0.1 V to VDD-0.1 V, {OFFSET_SAMPLES} mismatch samples",
-                       f"signoff sim offset --samples {OFFSET_SAMPLES} --corner {CORNER},"
+                       f"signoff sim offset --samples {OFFSET_SAMPLES}, {CORNER},"
                        f" {CORES[core_of(log.netlists)]} (make offset300)")
     for name, values in figures.items():
         axes.hist(values, bins=edges, histtype="step", linewidth=1.2,
