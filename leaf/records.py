@@ -109,7 +109,7 @@ def transistor_tone(run_folder, speed):
         raise WaveError(f"{run_folder}: no sfdr_db")
     wave = read_wave(Path(run_folder) / "wave.txt")
     samples = find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), wave.column("v(vout)"))
-    return figures["sfdr_db"], len(samples)
+    return figures["sfdr_db"][-1], len(samples)
 
 
 def check_tone(folder, parameters, vdd, speed, run_folder):
