@@ -11,7 +11,7 @@ DATASHEET_EXTRACTED := settle_fast settle_slow sfdr stability
 DATASHEET_SCHEMATIC := settle_fast settle_slow
 
 .PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300 layout layout-png \
-	model-records datasheet-runs datasheet
+	model-records datasheet-runs datasheet datasheet-table
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -116,3 +116,12 @@ datasheet-runs: layout
 datasheet: setup
 	$(PYTHON) -m leaf.datasheet --runs build/datasheet --offset300 build/offset300 --records build/records \
 		--output doc $(if $(PLOTS),--plots $(PLOTS))
+
+# the datasheet's tables of every row at every corner and of the model's figures, from a whole
+# signoff run of signoff/leaf.toml (SIGNOFF_RUN names that run in the tables' headers)
+SIGNOFF_OUT ?= build/signoff/leaf
+SIGNOFF_RUN ?= signoff run signoff/leaf.toml
+datasheet-table:
+	$(PYTHON) -m leaf.spec_table --values $(SIGNOFF_OUT)/spec/values.csv --run "$(SIGNOFF_RUN)" \
+		--output doc/datasheet_rows.rst --model-runs $(SIGNOFF_OUT)/spec/model --model-output doc/datasheet_model.rst
+

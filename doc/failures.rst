@@ -215,3 +215,31 @@ Hold-node kick, measured by parts (open)
     PMOS region near 155 MHz at ss_cold. Not taken into the design, because pm_fast would fall
     below 55 degrees on the extracted core. It is the start for the next iteration, with the
     compensation reworked for the higher PMOS gm.
+
+Model
+-----
+
+Kick table in the lag (open)
+  The model's first kick table ran through every (lag, kick) point of the kick deck. In the fast
+  range at tt the points do not rise with the lag: a +1 V step from 0.65 V kicks -3.6 mV at 60 mV
+  of lag, a +2 V step +4.9 mV at 131 mV. Cause: the kick depends on which input pair carries the
+  levels and on the amplifier's inner nodes, not on the output's lag alone. Fix: one least-squares
+  line through zero for each sign. What remains: on the sfdr bench's tone the model's held values
+  are up to 4.3 mV off the transistors' after falling steps in the pairs' hand-over region, and the
+  model reads the fast range about 6 dB cleaner (``doc/model.rst``).
+
+Noise analysis after the loop's .ac
+  In the follower and switch decks, .noise run after the .ac sweeps stopped with "Too many
+  iterations without convergence" and no noise plot. Cause: the noise input source had no AC
+  value and the sweep started from the state that the .ac runs left. Fix: the source gets an AC
+  magnitude and the deck solves an operating point before .noise.
+
+Slew read before its step
+  At ss_cold the down slew read 1.2 V/us: the first falling crossing of the 80 % level was ringing
+  just after the up step. Fix: each measure starts at its own step.
+
+A deck's title read as an error
+  The model bench took any line with the word 'error' in ngspice's output for a failure, and the
+  kick deck's title, which ngspice echoes, speaks of the held error: the bench failed at every
+  corner. Fix: only lines that begin with 'Error', aborted analyses, 'timestep too small' and
+  missing vectors count.

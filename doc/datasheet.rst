@@ -1,0 +1,215 @@
+LEAF sample-and-hold buffer: datasheet
+======================================
+
+LEAF is the rail-to-rail sample-and-hold buffer in front of the 10-bit SAR ADC of an IHP SG13G2
+microcontroller, on the kit's sg13_hv devices and the 3.3 V analog supply. A CMOS transmission gate
+with half-size dummies samples VIN onto a 1.5 pF hold capacitor at the falling CLK edge, and a
+two-stage class-AB follower with complementary input pairs copies the hold node to the ADC's DAC
+(2 pF). RANGE selects 10 MS/s or 1 MS/s (every bias current divided by 8), and EN powers the block
+down between bursts.
+
+Where the figures come from
+---------------------------
+
+- **Extracted**: ``signoff run signoff/leaf.toml`` in the clean-clone CI run named in the table's
+  header. The drawn amplifier core, leaf_amp, is simulated from its extracted netlist (LVS
+  matched, capacitance extracted); the bias, clock generator, switch and hold capacitor from their
+  schematics with estimated wire loads.
+- **Schematic**: the same benches with every block from its schematic (README, results).
+- **Model**: the real-number model (``doc/model.rst``), with the figures that the model bench took
+  from the transistors at the same corner. Noise figures are estimates from .noise, because
+  ngspice has no periodic noise analysis.
+
+Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C),
+ff_hot (3.6 V, 105 C), typical passives. Corner crossings (sf, fs, supply and temperature against
+process, passives against transistors) were run once outside CI on the blocks' shortest benches:
+``doc/crossings.rst``.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Levels
+     - Function
+   * - VDD, VSS
+     - supply
+     - 3.0 to 3.6 V
+     - analog supply and ground
+   * - VIN
+     - analog input
+     - 0.1 V to VDD-0.1 V
+     - signal, driven from 100 ohm or less
+   * - VOUT
+     - analog output
+     - 0.1 V to VDD-0.1 V, 2 pF load
+     - held sample to the DAC; high impedance in power-down
+   * - CLK
+     - digital input
+     - VSS / VDD, 1 ns edges
+     - high tracks, the falling edge samples; 50 % duty, 10 MS/s or 1 MS/s
+   * - RANGE
+     - digital input
+     - VSS / VDD
+     - high: 10 MS/s, low: 1 MS/s
+   * - EN
+     - digital input
+     - VSS / VDD
+     - high: active, low: power-down
+   * - IREF
+     - current input
+     - 10 uA sunk, pin near 0.74 V
+     - bias reference, from its own source
+
+LEAF has no logic: RANGE and EN go straight to the bias and the clock generator.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 3.0 to 3.6 V
+   * - Temperature
+     - -40 to 105 C
+   * - Input range
+     - 0.1 V to VDD-0.1 V
+   * - Source impedance
+     - 100 ohm (the benches' generator)
+   * - Load
+     - 2 pF (cap_cmim, the DAC)
+   * - Sampling rate
+     - 10 MS/s (RANGE high) or 1 MS/s (RANGE low), CLK high for half of each period
+   * - Reference current
+     - 10 uA into IREF
+
+Block diagram
+-------------
+
+::
+
+   VIN --[ transmission gate + dummy ]--+-- HOLD --[ constant-gm input | folded mesh, class-AB ]--+-- VOUT
+              ^ PHI PHIB DUM DUMB       |                 ^ INN <-------------------------------+   2 pF
+              |                       1.5 pF              |
+   CLK --[ non-overlap clock generator ]                  | bias currents
+   EN --------+----------------------------[ cascoded bias, 8:1 by RANGE, power-down ]<-- IREF 10 uA
+   RANGE -----+
+
+Characteristics
+---------------
+
+Every row of the specification at every corner, with its limit and the least margin over the
+corners (positive inside the limit). Transistor rows are extracted (above); the model row compares
+the model with the extracted transistors. The offset rows give mean minus and plus 3 sigma of 30
+mismatch samples at tt; sfdr_mismatch the worst of the same 30 samples. A row marked pending is
+unmet and listed, with its best figure, in ``signoff/pending``.
+
+.. include:: datasheet_rows.rst
+
+The 300-sample offset run (``make offset300``, ``doc/offset300.rst``) gives offset_high
+-7.52 to 8.98 mV and offset_low -11.5 to 7.55 mV (mean and 3 sigma), both inside 15 mV, and
+sfdr_mismatch below 62 dB on 11 of the 300 samples (worst 59.3 dB).
+
+.. image:: offset_hist.png
+
+Settling
+^^^^^^^^
+
+2 V steps 10 ns before the sampling edge, tt, extracted core and schematic (``make datasheet-runs``).
+In the slow range the output settles to its held value within 0.1 mV, but the held value itself
+lies 10 to 16 mV from the input after a 2 V step: the input pairs' gate charge kicks the hold node
+as the amplifier settles (``doc/failures.rst``). That kick sets the settle_slow miss.
+
+.. image:: settle_fast.png
+.. image:: settle_slow.png
+
+Spectrum
+^^^^^^^^
+
+The sfdr bench's 128 held samples at tt, extracted core (``make datasheet-runs``), and SFDR against
+the input frequency from the model (``make model-records``; ``doc/model_records.rst``). The model
+reads the fast range some 6 dB cleaner than the transistors at the point checked, because it does
+not hold the whole of the hold-node kick (``doc/model.rst``).
+
+.. image:: sfdr_spectrum.png
+.. image:: sfdr_freq.png
+
+Held error
+^^^^^^^^^^
+
+Held VOUT minus the input in 1 mV steps from the model, fast range, tt, with the transistors'
+points from the model bench's ramp.
+
+.. image:: held_error.png
+
+Stability
+^^^^^^^^^
+
+Phase margin and unity-gain frequency of the follower's loop against the input level in both
+ranges, tt, extracted core (``make datasheet-runs``, the stability bench's table).
+
+.. image:: stability.png
+
+Model figures
+-------------
+
+.. include:: datasheet_model.rst
+
+Power modes and wake-up
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Supply current
+     - Run
+   * - fast range, 10 MS/s
+     - 1.18 mA at tt (limit 2.2 mA)
+     - extracted, the table above
+   * - slow range, 1 MS/s
+     - 0.170 mA at tt (limit 0.30 mA)
+     - extracted, the table above
+   * - power-down (EN low)
+     - 0.013 to 0.023 uA at 105 C (stretch limit 1 uA)
+     - extracted, the table above
+
+After EN rises, a sample taken 1.05 us later settles as in steady state: the wakeup row gives its
+error (at most 0.65 mV over the corners). The bias and amplifier's supply current comes 63 % of
+the way to its final value 41 to 60 ns after EN rises (the model bench's wake-up time constant,
+above). In power-down PHI is held low, so the hold node keeps its sample, and VOUT is high
+impedance.
+
+Safe operating area
+-------------------
+
+The kit's hv models rate VGS, VGD, VGB and VDS at 3.0 V and VDB and VSB at 1.6 V. With VDD up to
+3.6 V, full-swing gates exceed the 3.0 V rating. The SWSOA run at ff_cold (``make swsoa``,
+schematic, ``doc/swsoa.rst``) lists 119 of LEAF's devices over at least one limit; the worst
+values are Vgs 3.79 V (switch XMN), Vgd 3.96 V (PMOS input pair), Vgb 3.78 V (clock generator),
+Vds 4.07 V (clock generator driver), Vdb 4.43 V and Vsb 3.88 V. The process specification rates
+VGS at 3.3 V at 27 C for hv NMOS of L 0.6 um or more and hv PMOS of L 0.5 um or more; the switch
+(L 0.45 and 0.4 um) is below those lengths. The full list by device is in ``doc/swsoa.rst``.
+
+Layout
+------
+
+The amplifier core is drawn (``doc/layout.rst``): 39,143 um^2, DRC of the kit's main and maximal
+decks clean, LVS matched (``signoff run signoff/leaf_amp.toml``). The bias, clock generator, switch
+and hold capacitor are not drawn yet.
+
+.. image:: leaf_amp_layout.png
+   :width: 50%
+
+What is not met
+---------------
+
+settle_slow, sfdr and ugf_spread miss at some or all corners, and ugf_spread at six of the eight
+crossings; each stands in ``signoff/pending`` with its best figure and the attempts recorded in
+``doc/failures.rst``. The plan's 3 mV target for the kick is not met in either range.

@@ -119,7 +119,34 @@ the 300, worst 59.3 dB). Their
 configuration, `signoff/outside/leaf_outside.toml`, sits outside the folder that `make test` reads.
 The switch bench's figures at every corner are in `doc/switch.rst`.
 
-Not yet built: the real-number model and its agreement row, and the datasheet.
+## Model and datasheet
+
+`model/leaf_model.sv` is a real-number SystemVerilog model of LEAF, run under Icarus Verilog: the
+switch's on-resistance and pedestal as tables in VIN, the follower as an integrator with a second
+pole and slew limits, its static transfer as a table, the hold-node kick against the follower's
+lag, RANGE, EN with its wake-up, and noise as an estimate from .noise (`doc/model.rst`). The
+command bench `model` (`python3 -m leaf.model_bench`) takes every figure of the model from
+transistor runs of the blocks at its corner, then runs the model and the whole circuit on the same
+held-sample ramp and prints agree_mv, the model row. `make model-records` runs the long records
+with the model (spectra of 4096 samples against frequency and amplitude in both ranges, held
+error in 1 mV steps), each checked at one point against a transistor run (`doc/model_records.rst`).
+
+`doc/datasheet.rst` is the datasheet. `make datasheet-runs` and `make datasheet` draw its plots,
+`make datasheet-table` its tables from a whole `signoff run` (here the CI run named in the
+results), `make offset300` and `make model-records` the runs behind the histogram and the model's
+curves.
+
+## Not done, and why
+
+- LEAF has no logic: RANGE and EN are pins that go straight to the bias and the clock generator.
+  So there is no logic bench, no reset test and no OpenROAD flow.
+- Only the amplifier core is drawn. The bias, clock generator, switch and hold capacitor are
+  simulated from their schematics with estimated wire loads.
+- No own script measures LU.b and the wide-metal spacing (Sign-off, below).
+- settle_slow, sfdr and ugf_spread miss and are pending with their best figures
+  (`signoff/pending`, `doc/failures.rst`); the plan's 3 mV kick target is not met.
+- The model does not hold the whole of the hold-node kick: on the sfdr bench's tone it reads the
+  fast range about 6 dB cleaner than the transistors (`doc/model.rst`).
 
 ## Sign-off
 
@@ -143,7 +170,8 @@ make main    # whole circuit at tt: held error and fast settling error
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
-Python 3 with numpy, pytest and gdstk is installed by `make setup` from `requirements.txt`.
+Python 3 with numpy, pytest, gdstk and matplotlib is installed by `make setup` from `requirements.txt`.
+`.ci/run` installs the distribution's Icarus Verilog (`iverilog`) where none is on the machine.
 ngspice, KLayout, Magic, netgen, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` come with the
 machine.
 
@@ -152,10 +180,11 @@ machine.
 | Folder | Contents |
 |---|---|
 | `ip/` | circuits |
-| `bench/` | ngspice testbenches, one per figure group |
-| `leaf/` | settling, spectrum and linearity measurements run after the benches |
+| `bench/` | ngspice testbenches, one per figure group; `bench/model/` the model bench's decks |
+| `model/` | the real-number SystemVerilog model and its testbench |
+| `leaf/` | settling, spectrum and linearity measurements run after the benches, the model bench, the long records, the datasheet's plots and tables |
 | `sizing/` | gm/ID and delay table generator and its tables |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `layout/` | layout script of the amplifier core and its picture's renderer |
-| `tests/` | pytest cases for the measurements, planted faults |
-| `doc/` | design review, design failures, switch, layout and the records made outside CI |
+| `tests/` | pytest cases for the measurements and the model, planted faults |
+| `doc/` | datasheet and its plots, model, design review, design failures, switch, layout and the records made outside CI |
