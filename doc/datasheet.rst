@@ -11,10 +11,10 @@ down between bursts.
 Where the figures come from
 ---------------------------
 
-- **Extracted**: ``signoff run signoff/leaf.toml`` in the clean-clone CI run named in the table's
-  header. The drawn amplifier core, leaf_amp, is simulated from its extracted netlist (LVS
-  matched, capacitance extracted); the bias, clock generator, switch and hold capacitor from their
-  schematics with estimated wire loads.
+- **Extracted**: a whole ``signoff run signoff/leaf.toml`` on a clean clone, named in the header of
+  the generated tables below (``make datasheet-table``). The drawn amplifier core, leaf_amp, is
+  simulated from its extracted netlist (LVS matched, capacitance extracted); the bias, clock
+  generator, switch and hold capacitor from their schematics with estimated wire loads.
 - **Schematic**: the same benches with every block from its schematic (README, results).
 - **Model**: the real-number model (``doc/model.rst``), with the figures that the model bench took
   from the transistors at the same corner. Noise figures are estimates from .noise, because
@@ -42,7 +42,7 @@ Pins
    * - VIN
      - analog input
      - 0.1 V to VDD-0.1 V
-     - signal, driven from 100 ohm or less
+     - signal; the benches drive it from 100 ohm
    * - VOUT
      - analog output
      - 0.1 V to VDD-0.1 V, 2 pF load
@@ -180,7 +180,7 @@ Power modes and wake-up
      - 0.013 to 0.023 uA at 105 C (stretch limit 1 uA)
      - extracted, the table above
 
-After EN rises, a sample taken 1.05 us later settles as in steady state: the wakeup row gives its
+After EN rises, a sample taken about 1.04 us later settles as in steady state: the wakeup row gives its
 error (at most 0.65 mV over the corners). The bias and amplifier's supply current comes 63 % of
 the way to its final value 41 to 60 ns after EN rises (the model bench's wake-up time constant,
 above). In power-down PHI is held low, so the hold node keeps its sample, and VOUT is high

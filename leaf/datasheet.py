@@ -340,13 +340,15 @@ def sfdr_freq(args, limits):
             raise RunError(f"{args.records / name}: range {unknown[0]}, expected fast or slow")
     limit = bound(limits, "sfdr", "min")
     fig, axes = figure("SFDR of the held output against the tone frequency, 2.8 Vpp",
-                       "model's record (lines); transistor runs at the check points (markers)")
+                       "model, 4096 samples, noise estimate from .noise (lines); check points (markers)")
     for name in ("fast", "slow"):
         rows = np.array(model["range"]) == name
         line, = axes.semilogx(model["freq_hz"][rows] / MHZ, model["sfdr_db"][rows], linewidth=1, label=f"{name}, model")
         rows = np.array(check["range"]) == name
         axes.semilogx(check["freq_hz"][rows] / MHZ, check["transistor_db"][rows], "x", color=line.get_color(),
                       label=f"{name}, transistor runs")
+        axes.semilogx(check["freq_hz"][rows] / MHZ, check["model_db"][rows], "o", markerfacecolor="none",
+                      color=line.get_color(), label=f"{name}, model on the same 128 samples")
     axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1, label=f"{limit:g} dB")
     axes.set_xlabel("tone frequency (MHz)")
     axes.set_ylabel("SFDR (dB)")
