@@ -76,6 +76,8 @@ def limit_text(row):
     text = " and ".join(parts) + f" {unit}"
     if row.get("samples"):
         text += f", {row.get('statistic', 'every sample')} of {row['samples']} samples"
+    for name, value in row.get("at", {}).items():
+        text += f", at {name} {value}"
     return text + (" (stretch)" if row.get("stretch") else "")
 
 

@@ -51,13 +51,16 @@ simulated from their schematics with estimated wire loads.
 ## Results
 
 Two runs give the figures. **Extracted**: the CI run `signoff run signoff/leaf.toml` of `make test`
-on a clean clone (commit 084e2a3; the run took 1263 s and ended SIGNOFF OPEN for leaf and
-SIGNOFF PASS for leaf_amp), in which leaf_amp is simulated from its extracted netlist (LVS
-matched, capacitance extracted) and the other blocks from their schematics. **Schematic**: the same
-benches with every block from its schematic, `signoff sim signoff/leaf.toml function settle_fast
-settle_slow sfdr stability offset wakeup supply powerdown switch bias --schematic -j 3` (commit
-430dc05, the same circuits). The offset rows give mean minus and plus 3 sigma of 30 mismatch
-samples at tt. Rows that miss are listed in `signoff/pending` with their reason.
+on a clean clone of commit 50e6c87 (the whole CI took 1706 s, with `make model-records` running
+beside it, and ended SIGNOFF OPEN for leaf and SIGNOFF PASS for leaf_amp), in which leaf_amp is
+simulated from its extracted netlist (LVS matched, capacitance extracted) and the other blocks from
+their schematics. `signoff run signoff/leaf.toml --release` on the same clone printed the same
+figures, and the datasheet's tables are generated from it (`make datasheet-table`). **Schematic**:
+the same benches with every block from its schematic, `signoff sim signoff/leaf.toml function
+settle_fast settle_slow sfdr stability offset wakeup supply powerdown switch bias --schematic -j 3`
+(commit 430dc05, the same circuits) and `signoff sim signoff/leaf.toml model --schematic -j 2`
+(commit 72506de). The offset rows give mean minus and plus 3 sigma of 30 mismatch samples at tt.
+Rows that miss are listed in `signoff/pending` with their reason.
 
 Extracted core:
 
@@ -79,6 +82,7 @@ Extracted core:
 | idd_slow | <= 0.30 mA | 0.17 |  |  |  |  |
 | ipd_stretch | <= 1 uA at 105 C (stretch) | 0.0153 | 0.0129 | 0.0129 | 0.0228 | 0.0228 |
 | sfdr_mismatch | >= 62 dB, every sample | worst of 30: 62.8 |  |  |  |  |
+| model (model row) | <= 1 mV | 0.0491 | 0.0267 | 0.0858 | 0.0833 | 0.336 |
 | pm_core (leaf_amp alone) | >= 55 deg | 75.7 | 80.5 | 74.5 | 71.4 | 60.2 |
 
 pm_core is from `signoff run signoff/leaf_amp.toml`, which ends SIGNOFF PASS (DRC of the kit's
@@ -104,6 +108,7 @@ Schematic:
 | idd_slow | <= 0.30 mA | 0.169 |  |  |  |  |
 | ipd_stretch | <= 1 uA at 105 C (stretch) | 0.0102 | 0.00788 | 0.00788 | 0.0194 | 0.0194 |
 | sfdr_mismatch | >= 62 dB, every sample | worst of 30: 60.9 |  |  |  |  |
+| model (model row) | <= 1 mV | 0.0519 | 0.0328 | 0.0775 | 0.0601 | 0.290 |
 
 The settle benches also print, for every 2 V step, the held error and the kick (held error after
 the step minus the static held error at the same level): in the schematic run the largest kick is
@@ -112,10 +117,14 @@ The hold-node kick sets settle_slow and sfdr (`doc/failures.rst`).
 
 Records made outside CI, each by a make target that writes its file: `make crossings`
 (`doc/crossings.rst`, each block's shortest bench at the corner crossings), `make swsoa`
-(`doc/swsoa.rst`, the devices over their voltage ratings at ff_cold, schematic) and
+(`doc/swsoa.rst`, the devices over their voltage ratings at ff_cold, schematic),
 `make offset300` (`doc/offset300.rst`, the offset bench on 300 mismatch samples: the offset
 rows hold, and sfdr_mismatch, a row on the 30 samples that CI runs, reads below 62 dB on 11 of
-the 300, worst 59.3 dB). Their
+the 300, worst 59.3 dB), and `make model-records` (`doc/model_records.rst`, the model's long
+records at tt: SFDR of 4096 samples at 2.8 Vpp from 72.7 dB at 0.2 MHz to 57.3 dB at 4.9 MHz in
+the fast range and 71.3 to 72.4 dB in the slow range; at the point checked, 1.016 MHz, the model
+reads 68.7 dB against the transistors' 62.6 dB, at 101.6 kHz 72.1 dB against 72.8 dB; held error
+in 1 mV steps at most 1.68 mV, 0.025 mV from the transistors at 1.6 V). Their
 configuration, `signoff/outside/leaf_outside.toml`, sits outside the folder that `make test` reads.
 The switch bench's figures at every corner are in `doc/switch.rst`.
 
