@@ -112,3 +112,14 @@ def test_model_samples_are_read_and_garbled_or_missing_ones_fail(tmp_path):
         read_model_samples(tmp_path / "absent.txt")
     with pytest.raises(WaveError, match="no samples"):
         read_model_samples(CASES / "empty.txt")
+
+
+def test_kick_table_takes_the_largest_lag_in_either_order():
+    # the +2 V step first this time
+    inputs = [0.0, 0.0, 2.0, 2.0, 0.0, 0.0, 1.0, 1.0]
+    static = 0.3e-3
+    errors = [static, static, static + 2e-3, static, static - 0.5e-3, static, static + 1e-3, static]
+    lag = np.array([0.0, 0.0, 0.2, 0.0, -0.1, 0.0, 0.1, 0.0])
+    levels, values = kick_table(samples(inputs, errors), lag)
+    assert np.allclose(levels, [-0.1, 0.0, 0.2])
+    assert np.allclose(values, [-0.5e-3, 0.0, 2e-3])

@@ -39,3 +39,12 @@ def test_model_table_needs_every_corner_and_figure(tmp_path):
         (tmp_path / corner / "command.log").write_text("agree_mv = 0.05\n")
     with pytest.raises(TableError, match="no ugf_fast_mhz"):
         model_table(tmp_path)
+
+
+def test_least_margin_in_either_order(tmp_path):
+    for first, second in (("55.5", "49.0"), ("49.0", "55.5")):
+        values = tmp_path / "values.csv"
+        values.write_text(f"row,where,value\ngain,tt,{first}\ngain,ss_hot,{second}\n")
+        text = table(CASES / "limits.toml", values, tmp_path / "no_pending")
+        gain = next(row for row in text.split("   * - ") if row.startswith("gain"))
+        assert "- -1\n" in gain

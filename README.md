@@ -55,7 +55,9 @@ on a clean clone of commit 50e6c87 (the whole CI took 1706 s, with `make model-r
 beside it, and ended SIGNOFF OPEN for leaf and SIGNOFF PASS for leaf_amp), in which leaf_amp is
 simulated from its extracted netlist (LVS matched, capacitance extracted) and the other blocks from
 their schematics. `signoff run signoff/leaf.toml --release` on the same clone printed the same
-figures, and the datasheet's tables are generated from it (`make datasheet-table`). **Schematic**:
+figures, and the datasheet's tables are generated from it (`make datasheet-table`). At the release
+bars, where nothing may stand open, it ends SIGNOFF FAIL on settle_slow, sfdr and ugf_spread,
+and `signoff run signoff/leaf_amp.toml --release` ends SIGNOFF PASS. **Schematic**:
 the same benches with every block from its schematic, `signoff sim signoff/leaf.toml function
 settle_fast settle_slow sfdr stability offset wakeup supply powerdown switch bias --schematic -j 3`
 (commit 430dc05, the same circuits) and `signoff sim signoff/leaf.toml model --schematic -j 2`
@@ -144,6 +146,12 @@ error in 1 mV steps), each checked at one point against a transistor run (`doc/m
 `make datasheet-table` its tables from a whole `signoff run` (here the CI run named in the
 results), `make offset300` and `make model-records` the runs behind the histogram and the model's
 curves.
+
+Planted faults, each a patch under `tests/faults/` that signoff applies to a copy and must see
+fail its row: `pmos_pair_one_drain` (layout, held_tt), `bias_line_decoupling` (bias, wakeup),
+`switch_full_dummy` (the switch's NMOS dummy at full size, which moves the model's pedestal table
+from +1.35 to +39.7 mV at 0.1 V; held_tt) and, in `signoff/leaf_amp.toml`, `spine_via_level`
+(layout, LVS). Each was caught in the CI run named in the results.
 
 ## Not done, and why
 
