@@ -63,7 +63,8 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
      - Faults aimed at the short function bench, offset as a .dc sweep.
      - CI log run time: the whole signoff run took 18 minutes on 8 cores, faults included. With the
        model bench at five corners, the clean-clone CI of commit 50e6c87 took 1706 s (28 minutes),
-       while the model's long records ran beside it on four cores.
+       while the model's long records ran beside it on four cores; that of commit 6b279bb, alone,
+       1429 s.
    * - R7
      - The buffer's input kicks the hold node while it slews, and the shift is part of the held
        value.
