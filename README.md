@@ -145,7 +145,7 @@ with the model (spectra of 4096 samples against frequency and amplitude in both 
 error in 1 mV steps), each checked at one point against a transistor run (`doc/model_records.rst`).
 
 `doc/datasheet.rst` is the datasheet. `make datasheet-runs` and `make datasheet` draw its plots,
-`make datasheet-table` its tables from a whole `signoff run` (here the CI run named in the
+`make datasheet-table` its tables from a whole `signoff run` (here the release run named in the
 results), `make offset300` and `make model-records` the runs behind the histogram and the model's
 curves.
 
