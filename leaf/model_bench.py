@@ -46,12 +46,12 @@ class BenchError(Exception):
 
 
 def ramp_levels(vdd):
-    return np.linspace(0.1, vdd - 0.1, RAMP_LEVELS)
+    return np.concatenate((np.full(WARMUP, 0.1), np.linspace(0.1, vdd - 0.1, RAMP_LEVELS)))
 
 
-def ramp_source(vdd):
-    """Time and level of each corner of the generator's staircase, and the end of the run."""
-    levels = np.concatenate((np.full(WARMUP, 0.1), ramp_levels(vdd)))
+def staircase(levels):
+    """Time and level of each corner of a fast-range staircase, one level a sample, a new level
+    SETTLE after each rising CLK edge, and the end of the run just after the last sample."""
     points = [(0.0, levels[0])]
     for index in range(1, len(levels)):
         change = FIRST_FALL + LOW + (index - 1) * PERIOD + SETTLE
@@ -61,16 +61,21 @@ def ramp_source(vdd):
     return points, stop
 
 
+def write_stimulus(path, points, stop):
+    """The model testbench's stimulus file for a fast-range staircase."""
+    lines = [f"clock {FIRST_FALL:.6e} {LOW:.6e} {PERIOD:.6e}", "range 1", f"stop {stop:.6e}"]
+    lines += [f"pwl {t:.6e} {v:.6f}" for t, v in points]
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_ramp(folder, vdd):
-    points, stop = ramp_source(vdd)
+    points, stop = staircase(ramp_levels(vdd))
     pwl = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
     (folder / "source.spice").write_text(
         "* staircase written by the model bench, the model's stimulus.txt has the same corners\n"
         f"VGEN gen 0 pwl({pwl})\n.csparam stop={stop:.6e}\n"
     )
-    lines = [f"clock {FIRST_FALL:.6e} {LOW:.6e} {PERIOD:.6e}", "range 1", f"stop {stop:.6e}"]
-    lines += [f"pwl {t:.6e} {v:.6f}" for t, v in points]
-    (folder / "stimulus.txt").write_text("\n".join(lines) + "\n")
+    write_stimulus(folder / "stimulus.txt", points, stop)
 
 
 def compose(name, folder, header, netlist):
@@ -119,9 +124,10 @@ def need(figures, names, deck):
     return {name: figures[name] for name in names}
 
 
-def dc_table(path, name):
+def dc_table(path, column, name):
+    """A .dc sweep's written vector against the swept level (the file's first column)."""
     wave = read_wave(path, timed=False)
-    return level_table(wave.data[:, 0], wave.column("error") if name.startswith("offset") else wave.column("ron"), name)
+    return level_table(wave.data[:, 0], wave.column(column), name)
 
 
 def characterise(folder, header, netlist):
@@ -129,17 +135,14 @@ def characterise(folder, header, netlist):
     scalars, tables = {}, {}
 
     figures, _ = ngspice("follower", folder, header, netlist)
-    names = [f"{kind}_{speed}" for speed in ("fast", "slow")
-             for kind in ("ugf", "pm", "noise", "slew_up", "slew_down")]
-    keys = {"ugf": "_hz", "pm": "_deg", "noise": "_v", "slew_up": "", "slew_down": ""}
-    wanted = [f"{name}{keys[name.rsplit('_', 1)[0]]}" for name in names]
-    scalars.update(need(figures, wanted, "follower"))
     for speed in ("fast", "slow"):
-        tables[f"offset_{speed}_v"] = dc_table(folder / f"offset_{speed}.txt", f"offset_{speed}")
+        wanted = [f"ugf_{speed}_hz", f"pm_{speed}_deg", f"noise_{speed}_v", f"slew_up_{speed}", f"slew_down_{speed}"]
+        scalars.update(need(figures, wanted, "follower"))
+        tables[f"offset_{speed}_v"] = dc_table(folder / f"offset_{speed}.txt", "error", f"offset_{speed}")
 
     figures, _ = ngspice("switch", folder, header, netlist)
     scalars.update(need(figures, ["noise_hold_v", "clk_to_switch_s"], "switch"))
-    tables["ron_ohm"] = dc_table(folder / "ron.txt", "ron")
+    tables["ron_ohm"] = dc_table(folder / "ron.txt", "ron", "ron")
     wave = read_wave(folder / "pedestal.txt")
     tables["pedestal_v"] = pedestal_table(
         find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), wave.column("v(hold)"))

@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leaf.model_bench import BenchError, ROOT, run_model
+from leaf.model_bench import BenchError, run_model, staircase, write_stimulus
 from leaf.model_figures import read_model_samples
 from leaf.runs import read_figures, RunError
 from leaf.sampling import find_samples
@@ -56,14 +56,7 @@ def write_tone(path, speed, offset, amplitude, frequency, count):
 
 
 def write_staircase(path, levels):
-    period, _ = RANGES["fast"]
-    fall = clock(period)
-    lines = [f"clock {fall:.6e} {period / 2:.6e} {period:.6e}", "range 1",
-             f"stop {fall + (len(levels) - 1) * period + period / 2 + 10e-9:.6e}", f"pwl 0 {levels[0]:.6f}"]
-    for index in range(1, len(levels)):
-        change = fall + period / 2 + (index - 1) * period + 5e-9
-        lines += [f"pwl {change:.6e} {levels[index - 1]:.6f}", f"pwl {change + 1e-9:.6e} {levels[index]:.6f}"]
-    path.write_text("\n".join(lines) + "\n")
+    write_stimulus(path, *staircase(levels))
 
 
 def spectrum(held):
@@ -98,9 +91,9 @@ def tone_record(folder, parameters, vdd, speed, frequency_bin, amplitude):
     return {"range": speed, "freq_hz": frequency, "vpp": amplitude, "sfdr_db": sfdr, "sinad_db": sinad}
 
 
-def transistor_tone(run_folder, speed):
-    """SFDR of a transistor tone record (the sfdr bench or its slow twin: 13 of 128, 2.8 Vpp) and the
-    model's on the same 128 samples, its noise off as ngspice's transient is silent."""
+def transistor_tone(run_folder):
+    """SFDR of a transistor tone record (the sfdr bench or its slow twin: 13 of 128, 2.8 Vpp) and
+    the number of samples in its run."""
     try:
         figures = read_figures(run_folder)
     except RunError as error:
@@ -113,7 +106,8 @@ def transistor_tone(run_folder, speed):
 
 
 def check_tone(folder, parameters, vdd, speed, run_folder):
-    transistor, count = transistor_tone(run_folder, speed)
+    """The model on the transistor record's samples, its noise off as ngspice's transient is silent."""
+    transistor, count = transistor_tone(run_folder)
     period, _ = RANGES[speed]
     frequency = 13 / (128 * period)
     _, _, held = model_run(folder, parameters, speed,

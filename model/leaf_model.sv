@@ -54,7 +54,7 @@ module leaf_model #(
   real noise;      // the follower's output noise, drawn at each sampling edge
   real offset, offset_at;  // offset(Vh), and the Vh it was read at
   int  offset_range;
-  real wc[2], w2[2], wu[2];
+  real w2[2], wu[2];  // second pole and integrator, rad/s
   real pole_decay[2], wake_decay;  // exp(-w2 DT) and exp(-DT / tau_wake)
   logic phi;       // switch closed
   bit noisy;
@@ -126,7 +126,7 @@ module leaf_model #(
   task automatic load(input string path);
     int f, n, k, r;
     string key;
-    real v, y;
+    real v, y, wc;
     bit [31:0] seen;
     f = $fopen(path, "r");
     if (f == 0) $fatal(1, "leaf_model: cannot open %s", path);
@@ -177,9 +177,9 @@ module leaf_model #(
     for (r = FAST; r <= SLOW; r++) begin
       if (!(ugf[r] > 0 && pm[r] > 0 && pm[r] < 90 && slew_up[r] > 0 && slew_down[r] > 0))
         $fatal(1, "leaf_model: %s: loop or slew figures out of range", path);
-      wc[r] = 2 * PI * ugf[r];
-      w2[r] = wc[r] * $tan(pm[r] * PI / 180);
-      wu[r] = wc[r] * $sqrt(1 + (wc[r] / w2[r]) ** 2);
+      wc = 2 * PI * ugf[r];
+      w2[r] = wc * $tan(pm[r] * PI / 180);
+      wu[r] = wc * $sqrt(1 + (wc / w2[r]) ** 2);
       pole_decay[r] = $exp(-w2[r] * DT);
     end
     wake_decay = $exp(-DT / tau_wake);
