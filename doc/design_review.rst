@@ -42,7 +42,8 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
        the floating pair's overdrive to the output pair's, second Miller pair switched in by
        RANGE low.
      - stability (CI): phase margin at least 55.6 degrees fast and 75.1 slow, met. The
-       unity-gain frequency still falls 20 to 39 % within 150 mV of a rail (ugf_spread, listed).
+       unity-gain frequency still spreads 14 to 35 % (ugf_spread, listed): the NMOS pair alone
+       at the full tail, and the output device in triode at a rail.
    * - R4
      - Offset budget ignored the row's statistic (mean plus 3 sigma of each sample's extreme).
      - serious
@@ -153,8 +154,11 @@ ss_hot and ff_hot. "Extracted" is the CI run of ``make test`` with the drawn cor
    * - 2.2
      - The unity-gain frequency falls within 150 mV of a rail (output device in triode).
      - serious
-     - Output devices two and three times wider at the same current did not help: at 105 C four
-       thermal voltages exceed the 0.1 V the rail leaves. Not fixed.
+     - Output devices two and three times wider at the same current, and twice the output
+       current, did not help at the rails: at 105 C four thermal voltages exceed the 0.1 V the
+       rail leaves. The stability bench's table then showed that the NMOS pair alone at the full
+       tail sets the row at tt, ss_hot and ff_hot (23 to 35 % above mid-supply); NMOS source
+       degeneration flattened that region only by lowering mid-supply. Not fixed.
      - stability (CI): ugf_spread 14.1 to 34.7 % extracted, pending.
    * - 2.3
      - Margins before drawing: settle_fast at most 1.1 mV, phase margin at least 60 degrees and

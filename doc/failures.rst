@@ -176,17 +176,53 @@ sfdr_mismatch met on one draw only
   row is met there; the schematic's 60.9 dB and the 300-sample run show that its margin rests on
   the draw, which the offset record over 300 samples states.
 
-Unity-gain frequency at the rails (open)
-  ugf_spread reads 22 to 33 % at four corners (schematic): within 150 mV of a rail the output
-  device carries its quiescent current at 0.1 V of drain-source voltage, in triode, and the loop
-  loses a third of its unity-gain frequency at ff_hot (56.7 MHz at mid-supply, 37.5 at 0.1 V and
-  36 at 3.5 V). Attempts with the 0.54 pF Miller capacitors (``signoff sim signoff/leaf.toml
-  stability --corner ff_hot``, schematic): output devices twice as wide at the same quiescent
-  current (XMPO 400u, XMNO 140u, the class-AB references scaled with them), for weak inversion at
-  the rail, 34.8 % (32.3 MHz at 0.1 V against 46.0 at mid-supply); three times as wide, 36.5 %.
-  The earlier attempt with wider outputs at a lower current gained 13 % at the rails but lost
-  the phase margin. At 105 C four thermal voltages are 0.13 V, above the 0.1 V that the rail
-  leaves, so weak inversion alone does not keep the output device saturated there.
+Unity-gain frequency across the input range (open)
+  ugf_spread reads 14.1 to 34.7 % on the extracted core. The first reading blamed the rails
+  alone. The fast-range table that the stability bench writes (``stability.txt``, CI run of commit
+  0d130b6) shows two causes, in MHz against the mid-supply value:
+
+  =======  ==========  ============  ============  ============  ============  =================
+  Corner   mid-supply  0.1 V         PMOS region   NMOS region   VDD-0.1 V     worst
+  =======  ==========  ============  ============  ============  ============  =================
+  tt       58.9        49.3 (-16 %)  62.6 (+6 %)   72.4 (+23 %)  49.8 (-15 %)  +23.1 % at 2.65 V
+  ss_cold  61.1        59.3 (-3 %)   68.9 (+13 %)  68.8 (+13 %)  54.2 (-11 %)  +14.1 % at 1.0 V
+  ss_hot   43.6        32.1 (-26 %)  46.1 (+6 %)   56.3 (+29 %)  35.1 (-19 %)  +29.5 % at 2.3 V
+  ff_cold  75.5        68.9 (-9 %)   82.2 (+9 %)   72.9 (-3 %)   55.8 (-26 %)  -26.1 % at 3.5 V
+  ff_hot   50.7        34.2 (-33 %)  53.3 (+5 %)   68.4 (+35 %)  35.7 (-30 %)  +34.7 % at 2.75 V
+  =======  ==========  ============  ============  ============  ============  =================
+
+  The PMOS region is read at 0.7 V and the NMOS region at VDD-0.9 V.
+
+  * Where the NMOS pair works alone it carries the whole tail, four times its mid-supply share.
+    Three-times steering keeps gmn+gmp flat for pairs in strong inversion, where gm grows with
+    the square root of the current. Our pairs work in moderate inversion (gm/ID near 9), and
+    closer to weak inversion when hot, so the NMOS pair's gm at the full tail exceeds the two
+    pairs' sum at mid-supply by 23 to 35 %. The PMOS region stays within 13 %. This sets the row at tt, ss_hot and ff_hot.
+  * Within 0.1 V of a rail the output device carries 170 to 360 uA at 0.1 V of drain-source
+    voltage, in triode. At ff_hot and 0.1 V (schematic, ``op``) XMNO has gm 1.11 mS against gds
+    0.96 mS and XMPO gm 1.54 mS, so the output stage gains about 2.7 and the Miller loop loses a
+    quarter of its unity-gain frequency. At 3.5 V the gain is about 1.7. This sets the row at
+    ff_cold and nearly equals the first cause at ff_hot.
+
+  Attempts (``signoff sim signoff/leaf.toml stability --corner C --schematic`` on copies of the
+  project, 0.54 pF Miller capacitors):
+
+  * Output devices twice as wide at the same quiescent current (XMPO 400u, XMNO 140u, the
+    class-AB references scaled with them): 34.8 % at ff_hot, with 32.3 MHz at 0.1 V against 46.0
+    at mid-supply. Three times as wide: 36.5 %. An earlier attempt with wider outputs at a
+    lower current gained 13 % at the rails but lost the phase margin. At 105 C four thermal
+    voltages are 0.13 V, above the 0.1 V that the rail leaves.
+  * Twice the output quiescent current (XM25 2u, XM27 0.665u): pm_fast 73.5 degrees at ff_hot,
+    but 45.5 %, since the rail current rose with it and 0.1 V fell to 30.1 MHz.
+  * Source degeneration of the NMOS pair, rppd of 584 ohm (w=1u l=2u) in each source: the NMOS
+    region falls to the PMOS region's level at ff_hot (51.6 against 52.1 MHz), but the mid-supply
+    value falls with it, a dip of 40.5 MHz opens at 2.1 V where the steering hands over, and the
+    rails stay, so 43.7 % at ff_hot and 33.7 % at tt. With 1156 ohm, 50.7 % and 42.4 %.
+
+  None went in. Closing the row needs both a flat gm sum in moderate inversion and an output
+  stage that keeps its gain at 0.1 V from a rail, which with these output devices means weak
+  inversion at 170 to 360 uA and a lower output pole than the phase margin at ff_hot (60.2
+  degrees, extracted) leaves room for.
 
 Hold-node kick, measured by parts (open)
   A 0 V source in series with the gates of XMN1 and XMP1, in copies of the settle decks at tt
@@ -215,6 +251,21 @@ Hold-node kick, measured by parts (open)
     PMOS region near 155 MHz at ss_cold. Not taken into the design, because pm_fast would fall
     below 55 degrees on the extracted core. It is the start for the next iteration, with the
     compensation reworked for the higher PMOS gm.
+
+Hold-node tracks beside the pairs' tails
+  On the drawn core settle_slow read 10.6 to 15.7 mV, against 0.04 to 15.0 on the schematic. In
+  each input row the INP gate track ran 0.4 um from the tail's track (TN in the NMOS row, TP in the
+  PMOS row) along the whole row, and extraction gave 9.2 fF from INP to TN and 7.8 fF to TP. In
+  the slow range TP travels 0.45 to 0.72 V and TN up to 0.5 V between the sampling edge and
+  balance, so these couplings add to the kick. A copy of the extracted netlist with every INP
+  coupling to TN, TP, INN, X1, Y1 and REF moved to VSS (plain ngspice on the settle_slow deck of
+  the CI run of commit 0d130b6) read 10.3, 0.28 and 12.5 mV at tt, ss_hot and ff_hot, against
+  12.2, 11.1 and 15.7. Fix: a VSS track between INP's track and the tail's in both rows. It leaves
+  1.3 fF to TN and 1.8 fF to TP, and settle_slow reads 11.3, 0.65, 0.28, 13.5 and 13.4 mV
+  (``signoff sim signoff/leaf.toml settle_slow settle_fast sfdr -j 8``, extracted), so it is met
+  at ss_cold and ss_hot. sfdr moves by 0.1 to 0.3 dB and pm_core by less than 0.03 degrees. The
+  couplings that remain, moved to VSS in the same way, would take off another 1 mV (10.3 mV at
+  tt), so the layout alone does not close the row.
 
 Model
 -----
