@@ -176,6 +176,22 @@ sfdr_mismatch met on one draw only
   row is met there; the schematic's 60.9 dB and the 300-sample run show that its margin rests on
   the draw, which the offset record over 300 samples states.
 
+  Further attempts on the schematic's draw, which reads 60.9 dB (``signoff sim signoff/leaf.toml
+  offset --corner tt --schematic``, with stability at ff_hot and settle_fast at ss_hot):
+
+  * PMOS tail 25 % larger (XMP5 90u), for a PMOS gm closer to the NMOS pair's: 62.1 dB, pm_fast
+    61.0 degrees, the fast kick smaller (held error 8.6 mV at ss_hot), but settle_slow 10.5 mV at
+    ss_hot and 12.8 at tt, sfdr 0.2 to 0.4 dB lower and ugf_spread 37.4 % at ff_hot. With 39 %
+    more (XMP5 100u): 62.6 dB, pm_fast 60.6 degrees.
+  * PMOS input and steering pairs 24 % wider (XMP1 62u): 62.8 dB, but a held error of 10.3 mV
+    after a 2 V step at ss_hot, so settle_fast reads 10.6 mV there.
+  * Bottom mirror at L = 3 um (XM11, XM12 and the replica XM29): 63.2 dB, but pm_fast 56.3
+    degrees at ff_hot and settle_fast 11.6 mV at ss_hot.
+
+  None went in. Holding the row on every draw needs the NMOS and PMOS pairs' gm equal at the full
+  tail, or folding sources whose mismatch is degenerated, each with its own cost to the kick or
+  the phase margin.
+
 Unity-gain frequency across the input range (open)
   ugf_spread reads 14.1 to 34.7 % on the extracted core. The first reading blamed the rails
   alone. The fast-range table that the stability bench writes (``stability.txt``, CI run of commit
@@ -252,20 +268,49 @@ Hold-node kick, measured by parts (open)
     below 55 degrees on the extracted core. It is the start for the next iteration, with the
     compensation reworked for the higher PMOS gm.
 
-Hold-node tracks beside the pairs' tails
-  On the drawn core settle_slow read 10.6 to 15.7 mV, against 0.04 to 15.0 on the schematic. In
-  each input row the INP gate track ran 0.4 um from the tail's track (TN in the NMOS row, TP in the
-  PMOS row) along the whole row, and extraction gave 9.2 fF from INP to TN and 7.8 fF to TP. In
-  the slow range TP travels 0.45 to 0.72 V and TN up to 0.5 V between the sampling edge and
+Kick across the input range on the sfdr bench (open)
+  The sfdr bench at ss_hot (schematic, a copy of its deck that also saves the hold node) gives
+  58.7 dB. After offset, gain and a term in the input's slope are fitted out of the held error,
+  2 to 4 mV remain with the sign of the slope: the kick is larger where the PMOS pair works alone
+  (0.2 to 1.0 V) and smaller where the pairs hand over (1.2 to 1.8 V). The hold node 45 ns after
+  the edge shows the same pattern as VOUT (1.34 and 1.43 mV rms), so it is the hold node's charge,
+  not the output stage. Attempts (``signoff sim signoff/leaf.toml sfdr settle_fast --corner C
+  --schematic``), with the fast range's REF divider stiffer, since the steering gates kick REF
+  when the hold node jumps at the start of each track phase:
+
+  * XR3 and XR4 at a third of their resistance (450 uA): sfdr 64.5, 63.4, 59.5 and 60.1 dB at
+    tt, ss_cold, ss_hot and ff_hot (62.8, 61.6, 58.7 and 59.7 before). With
+    the range switches three times as wide too, 64.6, 63.5, 59.5, 67.9 and 60.2 dB at tt, ss_cold,
+    ss_hot, ff_cold and ff_hot, and idd_fast 1.49 mA.
+  * At half their resistance: 62.9 dB at ss_cold and 59.2 at ss_hot. At 1/4.5 and 1/6 of it
+    (run at ss_hot and ff_hot only): 59.6 and 59.7 dB at ss_hot, 60.3 at ff_hot.
+
+  A third and a half close ss_cold, but the fast kick grows by 0.2 to 0.3 mV, and at ss_hot the
+  held error after a 2 V step in the fast range, 9.64 mV today, passes the 10 mV at which the settling
+  measurement counts it (settle_fast 10.2 mV at ss_hot). None went in. settle_fast at ss_hot
+  holds with 0.4 mV (schematic) to 0.6 mV (extracted) between its largest held error and that
+  threshold.
+
+Hold-node tracks beside the pairs' tails (open)
+  On the drawn core settle_slow reads 10.6 to 15.7 mV, against 0.04 to 15.0 on the schematic. In
+  each input row the INP gate track runs 0.4 um from the tail's track (TN in the NMOS row, TP in
+  the PMOS row) along the whole row, and extraction gives 9.2 fF from INP to TN and 7.8 fF to TP.
+  In the slow range TP travels 0.45 to 0.72 V and TN up to 0.5 V between the sampling edge and
   balance, so these couplings add to the kick. A copy of the extracted netlist with every INP
   coupling to TN, TP, INN, X1, Y1 and REF moved to VSS (plain ngspice on the settle_slow deck of
   the CI run of commit 0d130b6) read 10.3, 0.28 and 12.5 mV at tt, ss_hot and ff_hot, against
-  12.2, 11.1 and 15.7. Fix: a VSS track between INP's track and the tail's in both rows. It leaves
-  1.3 fF to TN and 1.8 fF to TP, and settle_slow reads 11.3, 0.65, 0.28, 13.5 and 13.4 mV
-  (``signoff sim signoff/leaf.toml settle_slow settle_fast sfdr -j 8``, extracted), so it is met
-  at ss_cold and ss_hot. sfdr moves by 0.1 to 0.3 dB and pm_core by less than 0.03 degrees. The
-  couplings that remain, moved to VSS in the same way, would take off another 1 mV (10.3 mV at
-  tt), so the layout alone does not close the row.
+  12.2, 11.1 and 15.7.
+
+  A VSS track between INP's track and the tail's in both rows (the layout script's channel lists,
+  with a pinless supply track drawn along the row) left 1.3 fF to TN and 1.8 fF to TP, kept DRC,
+  LVS and pm_core (60.15 degrees at ff_hot), and gave settle_slow 11.3, 0.65, 0.28, 13.5 and
+  13.4 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot (``signoff run signoff/leaf.toml --release``
+  on a clean clone of commit 2e59c6e), met at ss_cold and ss_hot, with sfdr within 0.3 dB. It is
+  not in the drawn core yet. With it the extractor numbers the devices in another order, so the
+  30 mismatch samples are drawn anew, and 2 of the new 30 read 60.9 and 60.7 dB on sfdr_mismatch,
+  a row met on the draw of the present core. The offset record over 300 samples had already shown
+  that row to rest on the draw (11 of 300 below 62 dB). The shield goes in once sfdr_mismatch holds
+  with margin (sfdr_mismatch met on one draw only).
 
 Model
 -----

@@ -40,11 +40,6 @@ stacked vias, and they, the class-AB nodes A, B and C and the PMOS cascode gate 
 empty track's room on each side. BP3's spine has an empty place on each side too. All other tracks
 are Metal2.
 
-In both input rows a VSS track lies between the INP gate track and the tail's track (TN or TP).
-The tails move by up to 0.7 V while a sample is held, and each femtofarad from them to the hold
-node moves the held value by about 0.4 mV (LEAF design failure notes, "Hold-node tracks beside
-the pairs' tails").
-
 Ties
 ----
 
@@ -120,8 +115,7 @@ Checks
 ------
 
 ``signoff run signoff/leaf_amp.toml -j 2``: no violation in the kit's main and maximal DRC decks
-(density and antenna rules are not run), LVS match, 39,418 um^2 (39,143 before the hold-node
-shields). The planted fault
+(density and antenna rules are not run), LVS match, 39,143 um^2. The planted fault
 ``spine_via_level`` (a Via2 where the Metal4 tracks need a Via3) fails LVS. The planted circuit
 fault ``pmos_pair_one_drain`` applies to schematic and script alike; run on its own at tt, it
 read a held error of 3198 mV in the function bench.
