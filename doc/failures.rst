@@ -188,6 +188,17 @@ sfdr_mismatch met on one draw only
   * Bottom mirror at L = 3 um (XM11, XM12 and the replica XM29): 63.2 dB, but pm_fast 56.3
     degrees at ff_hot and settle_fast 11.6 mV at ss_hot.
 
+  On 100 schematic samples (``--samples 100``) 5 read below 62 dB (worst 60.7 dB), which gives
+  each variant a fairer count than one draw of 30:
+
+  * Top mirror at L = 4 um (XM5, XM6, XM5D): 5 of 100 as before, so its mismatch is not the cause.
+  * Bottom mirror at L = 4 um: 34 of 100, as its systematic step grows.
+  * PMOS input and steering pairs at L = 2.8 um: 19 of 100.
+  * NMOS input and steering pairs at L = 4.4 um, twice the area and a gm nearer the PMOS pair's:
+    none of 100 (worst 62.2 dB), and 63.98 dB on the 30, but the fast kick doubles (settle_fast
+    12.7 to 20.2 mV at every corner, wakeup 20 mV at ss_hot) and ugf_spread reads 33 to 45 %. At
+    L = 3.3 um: 1 of 100, settle_fast 12.7 mV at ss_hot.
+
   None went in. Holding the row on every draw needs the NMOS and PMOS pairs' gm equal at the full
   tail, or folding sources whose mismatch is degenerated, each with its own cost to the kick or
   the phase margin.
