@@ -164,6 +164,10 @@ from +1.35 to +39.7 mV at 0.1 V; held_tt) and, in `signoff/leaf_amp.toml`, `spin
 - No own script measures LU.b and the wide-metal spacing (Sign-off, below).
 - settle_slow, sfdr and ugf_spread miss and are pending with their best figures
   (`signoff/pending`, `doc/failures.rst`); the plan's 3 mV kick target is not met.
+- A VSS shield between the hold node's track and the input pairs' tails, drawn and measured,
+  meets settle_slow at ss_cold and ss_hot but is not in the core: with it the extracted devices
+  come out in another order, the 30 mismatch samples are drawn anew, and sfdr_mismatch, whose
+  margin rests on the draw, misses on 2 of them (`doc/failures.rst`).
 - The model does not hold the whole of the hold-node kick: on the sfdr bench's tone it reads the
   fast range about 6 dB cleaner than the transistors (`doc/model.rst`).
 
