@@ -224,7 +224,8 @@ Unity-gain frequency across the input range (open)
     Three-times steering keeps gmn+gmp flat for pairs in strong inversion, where gm grows with
     the square root of the current. Our pairs work in moderate inversion (gm/ID near 9), and
     closer to weak inversion when hot, so the NMOS pair's gm at the full tail exceeds the two
-    pairs' sum at mid-supply by 23 to 35 %. The PMOS region stays within 13 %. This sets the row at tt, ss_hot and ff_hot.
+    pairs' sum at mid-supply by 23 to 35 %. The PMOS region stays within 13 %. This sets the
+    row at tt, ss_hot and ff_hot.
   * Within 0.1 V of a rail the output device carries 170 to 360 uA at 0.1 V of drain-source
     voltage, in triode. At ff_hot and 0.1 V (schematic, ``op``) XMNO has gm 1.11 mS against gds
     0.96 mS and XMPO gm 1.54 mS, so the output stage gains about 2.7 and the Miller loop loses a
@@ -290,17 +291,17 @@ Kick across the input range on the sfdr bench (open)
   when the hold node jumps at the start of each track phase:
 
   * XR3 and XR4 at a third of their resistance (450 uA): sfdr 64.5, 63.4, 59.5 and 60.1 dB at
-    tt, ss_cold, ss_hot and ff_hot (62.8, 61.6, 58.7 and 59.7 before). With
-    the range switches three times as wide too, 64.6, 63.5, 59.5, 67.9 and 60.2 dB at tt, ss_cold,
-    ss_hot, ff_cold and ff_hot, and idd_fast 1.49 mA.
+    tt, ss_cold, ss_hot and ff_hot (62.8, 61.6, 58.7 and 59.7 before). With the range switches
+    three times as wide too, 64.6, 63.5, 59.5, 67.9 and 60.2 dB at tt, ss_cold, ss_hot, ff_cold
+    and ff_hot, and idd_fast 1.49 mA.
   * At half their resistance: 62.9 dB at ss_cold and 59.2 at ss_hot. At 1/4.5 and 1/6 of it
     (run at ss_hot and ff_hot only): 59.6 and 59.7 dB at ss_hot, 60.3 at ff_hot.
 
   A third and a half close ss_cold, but the fast kick grows by 0.2 to 0.3 mV, and at ss_hot the
-  held error after a 2 V step in the fast range, 9.64 mV today, passes the 10 mV at which the settling
-  measurement counts it (settle_fast 10.2 mV at ss_hot). None went in. settle_fast at ss_hot
-  holds with 0.4 mV (schematic) to 0.6 mV (extracted) between its largest held error and that
-  threshold.
+  held error after a 2 V step in the fast range, 9.64 mV today, passes the 10 mV at which the
+  settling measurement counts it (settle_fast 10.2 mV at ss_hot). None went in. settle_fast at
+  ss_hot holds with 0.4 mV (schematic) to 0.6 mV (extracted) between its largest held error and
+  that threshold.
 
 Hold-node tracks beside the pairs' tails (open)
   On the drawn core settle_slow reads 10.6 to 15.7 mV, against 0.04 to 15.0 on the schematic. In
