@@ -54,12 +54,13 @@ Two runs give the figures. **Extracted**: the CI run `signoff run signoff/leaf.t
 on a clean clone of commit 50e6c87 (the whole CI took 1706 s, with `make model-records` running
 beside it, and ended SIGNOFF OPEN for leaf and SIGNOFF PASS for leaf_amp), in which leaf_amp is
 simulated from its extracted netlist (LVS matched, capacitance extracted) and the other blocks from
-their schematics. `signoff run signoff/leaf.toml --release` on the same clone printed the same
-figures, and the datasheet's tables are generated from it (`make datasheet-table`). At the release
-bars, where nothing may stand open, it ends SIGNOFF FAIL on settle_slow, sfdr and ugf_spread,
-and `signoff run signoff/leaf_amp.toml --release` ends SIGNOFF PASS. The clean-clone CI of commit 6b279bb, with
-nothing running beside it, took 1429 s and ended the same way (SIGNOFF OPEN for leaf, SIGNOFF PASS
-for leaf_amp). **Schematic**:
+their schematics. `signoff run signoff/leaf.toml --release` on the same clone, and again on a
+clean clone of commit b984190 (the same circuits and layout), printed the same figures, and the
+datasheet's tables are generated from the second (`make datasheet-table`). At the release bars,
+where nothing may stand open, it ends SIGNOFF FAIL on settle_slow, sfdr and ugf_spread, and
+`signoff run signoff/leaf_amp.toml --release` ends SIGNOFF PASS. The clean-clone CI of commits
+6b279bb and b984190, with nothing running beside it, took 1429 s and 1534 s and ended the same
+way (SIGNOFF OPEN for leaf, SIGNOFF PASS for leaf_amp). **Schematic**:
 the same benches with every block from its schematic, `signoff sim signoff/leaf.toml function
 settle_fast settle_slow sfdr stability offset wakeup supply powerdown switch bias --schematic -j 3`
 (commit 430dc05, the same circuits) and `signoff sim signoff/leaf.toml model --schematic -j 2`
