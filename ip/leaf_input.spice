@@ -1,18 +1,18 @@
 .subckt leaf_input VDD VSS INP INN X1 X2 Y1 Y2 BN BP EN ENB RANGE RANGEB
 
 * NMOS INPUT PAIR AND STEERING PAIR
-XMN1 X1 INP TN VSS sg13_hv_nmos w=30u l=2.2u ng=3 $ 66 um^2 for the NMOS-PMOS offset step, gm/ID near 9 at Io/2
-XMN2 X2 INN TN VSS sg13_hv_nmos w=30u l=2.2u ng=3 $ matches XMN1
-XMN3 VDD REF TN VSS sg13_hv_nmos w=90u l=2.2u ng=9 $ three times XMN1, dumps 3*Io at mid-supply
-XMN4 VDD REF TN VSS sg13_hv_nmos w=90u l=2.2u ng=9 $ matches XMN3
+XMN1 X1 INP TN VSS sg13_hv_nmos w=14.4u l=1.8u ng=2 $ W/L 8: gm at the full tail within 5 % of XMP1's; 26 um^2 and short L for the hold-node kick
+XMN2 X2 INN TN VSS sg13_hv_nmos w=14.4u l=1.8u ng=2 $ matches XMN1
+XMN3 VDD REF TN VSS sg13_hv_nmos w=43.2u l=1.8u ng=6 $ three times XMN1, dumps 3*Io at mid-supply
+XMN4 VDD REF TN VSS sg13_hv_nmos w=43.2u l=1.8u ng=6 $ matches XMN3
 XMN5 TN BN VSS VSS sg13_hv_nmos w=36u l=2u ng=4 $ tail 4*Io = 180 uA, 36 times XMN6
 XMN6 BN BN VSS VSS sg13_hv_nmos w=1u l=2u $ takes BN, 5 uA
 
 * PMOS INPUT PAIR AND STEERING PAIR
-XMP1 Y1 INP TP VDD sg13_hv_pmos w=50u l=1.4u ng=10 $ 70 um^2 for the offset step, gm close to XMN1
-XMP2 Y2 INN TP VDD sg13_hv_pmos w=50u l=1.4u ng=10 $ matches XMP1
-XMP3 VSS REF TP VDD sg13_hv_pmos w=150u l=1.4u ng=30 $ three times XMP1
-XMP4 VSS REF TP VDD sg13_hv_pmos w=150u l=1.4u ng=30 $ matches XMP3
+XMP1 Y1 INP TP VDD sg13_hv_pmos w=25.6u l=0.8u ng=4 $ W/L 32 for XMN1's gm; the slow kick goes as L^2, and L below 0.8 um costs offset from the length spread
+XMP2 Y2 INN TP VDD sg13_hv_pmos w=25.6u l=0.8u ng=4 $ matches XMP1
+XMP3 VSS REF TP VDD sg13_hv_pmos w=76.8u l=0.8u ng=12 $ three times XMP1
+XMP4 VSS REF TP VDD sg13_hv_pmos w=76.8u l=0.8u ng=12 $ matches XMP3
 XMP5 TP BP VDD VDD sg13_hv_pmos w=72u l=2u ng=8 $ tail 4*Io, 36 times XMP6
 XMP6 BP BP VDD VDD sg13_hv_pmos w=2u l=2u $ takes BP, 5 uA
 

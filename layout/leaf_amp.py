@@ -477,7 +477,9 @@ def row(y, kind, islands, top, bottom, right, stacked=()):
         for net, ty in tracks.items():
             if net not in reached and net not in spine_x and net not in riser_x:
                 raise SystemExit(f"row at y={y:g}: track {net} reaches nothing")
-            draw.track(net, ty, reached.get(net, []), level=4 if net in HIGH_NODES else 2)
+            # a supply track with no pins is a shield and runs the row's length
+            along = reached.get(net, []) or ([ROW_X, end] if net in SUPPLIES else [])
+            draw.track(net, ty, along, level=4 if net in HIGH_NODES else 2)
 
     # a Metal1 strap right of the row joins its two ties to the ties between the rows
     if ties:
@@ -526,8 +528,9 @@ def floorplan():
         # with its terminals up; the slow range's (XR2, XR1), then the fast range's (XR4, XR3)
         ("r", [Resistor("XR2", "bottom"), Resistor("XR4", "bottom")], ["REF", "VDD", "RT"], ["RB", "REF", "RF"],
          [(Resistor("XR1", "top"), (0, 1.5)), (Resistor("XR3", "top"), (1, 2.0))]),
-        # NMOS input pair in the middle of its steering pair
-        ("n", array([("XMN3", "XMN4"), ("XMN1", "XMN2")]), ["X1", "TN", "X2", "VDD"], ["INP", "TN", "INN", "REF"]),
+        # NMOS input pair in the middle of its steering pair; a VSS shield parts INP's track from TN's,
+        # which moves by up to 0.5 V while the held sample is kept
+        ("n", array([("XMN3", "XMN4"), ("XMN1", "XMN2")]), ["X1", "TN", "X2", "VDD"], ["INP", "VSS", "TN", "INN", "REF"]),
         # NMOS tail, control inverters and range switches
         ("n", [single(n) for n in ("XMN5", "XMN6", "XMC1", "XMR", "XMRF", "XMRE", "XMI1", "XMI3", "XMS1",
                                    "XMS3", "XMS6")],
@@ -553,8 +556,8 @@ def floorplan():
                                    "XMD4", "XMD5")],
          ["VDD", "TP", "BP1", "RT", "ENB", "RANGEB", "OUT", "M1", "M2", "BP2", "BP3", "BP4"],
          ["BP1", "EN", "RANGE", "RANGEB"]),
-        # PMOS input pair in the middle of its steering pair
-        ("p", array([("XMP3", "XMP4"), ("XMP1", "XMP2")]), ["Y1", "TP", "Y2", "VSS"], ["INP", "TP", "INN", "REF"]),
+        # PMOS input pair in the middle of its steering pair, INP shielded from TP in the same way
+        ("p", array([("XMP3", "XMP4"), ("XMP1", "XMP2")]), ["Y1", "TP", "Y2", "VSS"], ["INP", "VSS", "TP", "INN", "REF"]),
         "well",
         # Miller resistors
         ("r", [Resistor("XRC1", "top"), Resistor("XRC2", "top")], ["R1", "X1", "R2", "Y1"], []),
