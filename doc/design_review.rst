@@ -201,10 +201,12 @@ ss_hot and ff_hot. "Extracted" is the CI run of ``make test`` with the drawn cor
      - A sample settled to its value at the next rising edge may still be moving.
      - serious
      - Each settle bench repeats its steps with a 1 us (fast) or 5 us (slow) hold and counts the
-       larger error.
-     - tests/test_settle.py (a 5 mV, 100 ns tail reads 3.35 mV, failing); on the circuit it
-       found the BP3 and REF tails (settle_fast 3.80 mV at ss_hot before the fix, 0.79 mV
-       extracted after).
+       larger error. The hold node's droop, a straight line fitted over the long hold's last 40 %,
+       is taken out beyond the normal hold.
+     - tests/test_settle.py (a 5 mV, 100 ns tail reads 3.35 mV, failing; a 7 mV, 300 ns tail in
+       the slow range reads 1.85 mV beside a droop line; 0.45 mV/us of droop reads only its
+       0.045 mV within the slow range's hold); on the circuit it found the BP3 and REF tails
+       (settle_fast 3.80 mV at ss_hot before the fix, 0.79 mV extracted after).
    * - 2.9
      - Stray run logs were committed at the root.
      - minor

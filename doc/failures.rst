@@ -148,6 +148,19 @@ Slow tail from the cascode gate line
   10 kohm behind it in the fast range (0.48 mV at tt; idd_fast 1.19 mA, idd_slow unchanged at
   0.17 mA, ``signoff sim signoff/leaf.toml supply --corner tt``).
 
+Hold-node droop read as settling
+  At 105 C the hold node leaks, and VOUT moves on a straight line through each hold: 0.457 and
+  0.198 mV/us after the slow bench's steps to 0.1 V and 0.8 V at ff_hot. Compared with the long hold's final value, the settle benches' long hold read
+  this line as settling: 2.04 and 0.87 mV in the slow range on steps settled within 0.1 mV, where
+  the normal 500 ns hold moves by about 0.2 mV; in the fast range the line ran against the step to
+  0.1 V, whose tail stood 0.72 mV off 40 ns after the edge, and the long hold read 0.29 mV.
+  Cause: the long hold counted 1 or 5 us of droop in place of the normal hold's 50 or 500 ns.
+  Fix: a straight line fitted over the long hold's last 40 % carries its final value back to the
+  normal hold's end, and its rate is printed as droop_mv_per_us; where that part is bent by a tail
+  still moving, the final value counts as it is. settle_fast at ff_hot 0.586 to 0.718 mV,
+  settle_slow's long hold 2.04 to 0.013 mV (schematic, ``signoff sim signoff/leaf.toml settle_fast
+  --corner ff_hot --schematic``, and the same for settle_slow).
+
 Phase margin where the pairs hand over
   The loop gain measured at OUT by double injection gave pm_fast 53.1 degrees at ff_hot (the break
   at INN had read 55.6): the least margin sits at 1.8 to 1.95 V, where both pairs conduct and the

@@ -8,12 +8,13 @@ import numpy as np
 
 from leaf.linearity import measure_linearity
 from leaf.sampling import find_samples, select
-from leaf.settle import check_holds, held_errors, pedestal, settle_errors, steps, wakeup_error
+from leaf.settle import BEND_TOLERANCE, check_holds, held_errors, long_hold_errors, normal_hold, pedestal, settle_errors, steps, wakeup_error
 from leaf.spectrum import sfdr_db
 from leaf.wave import WaveError, read_wave
 
 NS = 1e-9
 MV = 1e-3
+US = 1e-6
 
 
 def add_kind(kinds, name, summary, skip=0, count=None, sampled=True):
@@ -75,25 +76,27 @@ def sampled(path, name):
     return wave.time, node, find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), node)
 
 
-def long_hold(args, folder):
-    """Settling error of each sample of the long-hold file, against its held value."""
+def long_hold(args, folder, hold):
+    """Settling error of each sample of the long-hold file at the normal hold's end, and its droop."""
     path = folder / args.long_file
     with reading(path):
         time, node, samples = sampled(path, args.node)
         check_holds(samples, args.long_hold_ns * NS)
-        return samples, settle_errors(samples, time, node, args.after_ns * NS, args.threshold_mv * MV)
+        settling, droop = long_hold_errors(samples, time, node, hold, args.after_ns * NS, args.threshold_mv * MV)
+        return samples, settling, droop
 
 
-def settle_log(found, long_samples, long_settling):
+def settle_log(found, long_samples, long_settling, droop):
     log = [
         f"step {step.start:.3f} V to {step.level:.3f} V at {step.edge / NS:.1f} ns: held {step.held / MV:+.3f} mV,"
         f" static {step.static / MV:+.3f} mV, kick {step.kick / MV:+.3f} mV, settling {step.settling / MV:.3f} mV"
         for step in found
     ]
-    log += [
-        f"long hold, step to {level:.3f} V at {edge / NS:.1f} ns: settling {value / MV:.3f} mV"
-        for level, edge, value in zip(long_samples.input, long_samples.edge, long_settling)
-    ]
+    for level, edge, value, rate, bend in zip(long_samples.input, long_samples.edge, long_settling, droop.rate, droop.bend):
+        line = f"long hold, step to {level:.3f} V at {edge / NS:.1f} ns: droop {rate * US / MV:+.4f} mV/us"
+        if bend > BEND_TOLERANCE:
+            line += f", bent by {bend / MV:.3f} mV (taken at its end)"
+        log.append(f"{line}, settling {value / MV:.3f} mV")
     return log
 
 
@@ -130,6 +133,7 @@ def measure(args, folder):
         if args.kind == "settle":
             settling = settle_errors(samples, time, node, args.after_ns * NS, args.threshold_mv * MV)
             found = steps(samples, settling)
+            hold = normal_hold(samples)
 
     if args.kind == "pedestal":
         write_pedestal(folder / "pedestal.csv", samples.input, step)
@@ -137,14 +141,16 @@ def measure(args, folder):
 
     # LONG HOLD
     # A sample can settle to its value at the next rising edge while still moving, so the same
-    # steps are held longer and the larger error counts.
-    long_samples, long_settling = long_hold(args, folder)
+    # steps are held longer and the larger error counts. The hold node's leak, a straight line,
+    # is taken out beyond the normal hold; its rate is printed and gates nothing.
+    long_samples, long_settling, droop = long_hold(args, folder, hold)
     figures = {
+        "droop_mv_per_us": np.max(np.abs(droop.rate)) * US / MV,
         "error_mv": max(np.max(settling), np.max(long_settling)) / MV,
         "held_mv": max(abs(step.held) for step in found) / MV,
         "kick_mv": max(abs(step.kick) for step in found) / MV,
     }
-    return figures, settle_log(found, long_samples, long_settling)
+    return figures, settle_log(found, long_samples, long_settling, droop)
 
 
 def write_pedestal(table, levels, step):

@@ -68,10 +68,11 @@ def test_waveform_short_of_measurement_fails(args, message):
     assert message in result.stderr
 
 
-def write_samples(path, inputs, helds, late=None, node="v(vout)", hold=50e-9):
+def write_samples(path, inputs, helds, late=None, node="v(vout)", hold=50e-9, settled=None):
     """Piecewise-linear record, clock falling 50 ns into each sample and rising hold - 0.5 ns later.
 
-    late gives each output 40 ns after its edge, less its held value.
+    late gives each output 40 ns after its edge, less its held value, which the output reaches
+    settled after the edge (at the end of the hold unless given).
     """
     late = late or [0.0] * len(inputs)
     rows = []
@@ -83,6 +84,7 @@ def write_samples(path, inputs, helds, late=None, node="v(vout)", hold=50e-9):
             (start + 49e-9, 3.3, level, level),
             (start + 51e-9, 0.0, level, held + left),
             (start + 90e-9, 0.0, level, held + left),
+            *([(start + 50e-9 + settled, 0.0, level, held)] if settled else []),
             (start + 49e-9 + hold, 0.0, level, held),
         ]
         previous = held
@@ -147,16 +149,37 @@ def write_steps(path, blocks):
 @pytest.mark.parametrize("long_late, error", [((0.8e-3, -0.5e-3), 1.2), ((0.5e-3, -2.5e-3), 2.5)])
 def test_settle_figures_in_either_order(tmp_path, blocks, long_late, error):
     write_steps(tmp_path / "wave.txt", blocks)
-    write_samples(tmp_path / "long.txt", [2.0, 1.0], [2.0, 1.0], list(long_late), hold=1000e-9)
+    write_samples(tmp_path / "long.txt", [2.0, 1.0], [2.0, 1.0], list(long_late), hold=1000e-9, settled=300e-9)
 
     result = run(*SETTLE, "--skip", "1", folder=tmp_path)
 
     assert result.returncode == 0, result.stderr
     lines = result.stdout.splitlines()
-    assert lines[-3:] == [f"error_mv = {error:.4f}", "held_mv = 9.0000", "kick_mv = 7.0000"]
+    assert lines[-4:] == ["droop_mv_per_us = 0.0000", f"error_mv = {error:.4f}", "held_mv = 9.0000", "kick_mv = 7.0000"]
     assert "step 1.000 V to 2.000 V at " in result.stdout and "kick +7.000 mV" in result.stdout
     assert "step 2.000 V to 1.000 V at " in result.stdout and "kick -4.000 mV" in result.stdout
-    assert len(lines) == 3 + 2 + 2
+    assert len(lines) == 4 + 2 + 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_droop_figure_in_either_order(tmp_path, order):
+    # straight from 40 ns to the long hold's end (959 ns): -1.0 and +0.5 mV/us, which move the
+    # output 0.0095 and 0.005 mV within the normal hold, so the normal record's 1.2 mV counts
+    write_steps(tmp_path / "wave.txt", (UP, DOWN))
+    long_late = [0.959e-3, -0.4795e-3][::order]
+    write_samples(tmp_path / "long.txt", [2.0, 1.0][::order], [2.0, 1.0][::order], long_late, hold=1000e-9)
+
+    result = run(*SETTLE, "--skip", "1", folder=tmp_path)
+
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    # the clock's last half nanosecond before the rising edge is flat in this record
+    assert lines[-3:] == ["error_mv = 1.2000", "held_mv = 9.0000", "kick_mv = 7.0000"]
+    assert lines[-4].startswith("droop_mv_per_us = ")
+    assert float(lines[-4].split(" = ")[1]) == pytest.approx(1.0, abs=1e-3)
+    rates = [line.split("droop ")[1].split(" mV/us")[0] for line in lines if line.startswith("long hold")]
+    assert [float(rate) for rate in rates] == pytest.approx([-1.0, 0.5][::order], abs=1e-3)
+    assert all(rate[0] in "+-" for rate in rates)
 
 
 @pytest.mark.parametrize(
@@ -165,14 +188,16 @@ def test_settle_figures_in_either_order(tmp_path, blocks, long_late, error):
         ("absent.txt", 1000e-9, "absent.txt: no such file"),
         ("garbled.txt", 1000e-9, "garbled.txt: line 5: '1.0035e+0#' is not a number"),
         ("long.txt", 500e-9, "long.txt: sample at 50.0 ns is held for 499.5 ns, not the long hold of 1000 ns"),
+        ("long.txt", 80e-9, "long.txt: sample at 50.0 ns: the long hold of 79.5 ns is too short to fit"),
     ],
 )
 def test_bad_long_hold_fails(tmp_path, long_name, hold, message):
     write_steps(tmp_path / "wave.txt", (UP, DOWN))
     write_samples(tmp_path / "long.txt", [2.0, 1.0], [2.0, 1.0], hold=hold)
     (tmp_path / "garbled.txt").write_text((CASES / "garbled.txt").read_text())
+    long_hold = "80" if hold == 80e-9 else "1000"
 
-    result = run("settle", "--after-ns", "40", "--long-file", long_name, "--long-hold-ns", "1000", folder=tmp_path)
+    result = run("settle", "--after-ns", "40", "--long-file", long_name, "--long-hold-ns", long_hold, folder=tmp_path)
 
     assert result.returncode != 0
     assert result.stdout == ""

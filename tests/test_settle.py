@@ -2,7 +2,16 @@ import numpy as np
 import pytest
 
 from leaf.sampling import Samples, find_samples
-from leaf.settle import check_holds, held_errors, pedestal, settle_errors, steps, wakeup_error
+from leaf.settle import (
+    check_holds,
+    held_errors,
+    long_hold_errors,
+    normal_hold,
+    pedestal,
+    settle_errors,
+    steps,
+    wakeup_error,
+)
 from leaf.wave import WaveError
 
 PERIOD = 100e-9
@@ -17,16 +26,16 @@ def exponential(tau, offset=0.0):
     return lambda dt, start, final: final + offset + (start - final - offset) * np.exp(-dt / tau)
 
 
-def record(levels, responses, holds=None, dt=0.05e-9):
+def record(levels, responses, holds=None, dt=0.05e-9, track=TRACK):
     """Clock, generator and output of one step per sample, sampled at the falling clock edges.
 
-    Each sample tracks for 50 ns and is held for its entry in holds (50 ns unless given).
+    Each sample tracks for 50 ns (unless given) and is held for its entry in holds (50 ns unless given).
     """
     holds = holds or [HOLD] * len(levels)
     falls = []
     rise = 0.0
     for hold in holds:
-        falls.append(rise + TRACK)
+        falls.append(rise + track)
         rise = falls[-1] + hold
     time = np.arange(0.0, rise + 10e-9, dt)
 
@@ -128,6 +137,115 @@ def test_long_hold_checked():
     check_holds(samples.take([0]), 1e-6)
     with pytest.raises(WaveError, match="held for 1050.0 ns, not the long hold of 1000 ns"):
         check_holds(samples, 1e-6)
+
+
+# DROOP
+# Each range's track, normal hold, long hold and settling time, as the settle benches have them.
+FAST = {"track": 50e-9, "hold": 50e-9, "long": 1e-6, "after": 40e-9, "dt": 0.05e-9}
+SLOW = {"track": 500e-9, "hold": 500e-9, "long": 5e-6, "after": 400e-9, "dt": 0.5e-9}
+US = 1e-6
+
+
+def leaking(tail, tau, rate):
+    """Output that reaches the input but for a tail of this size at the edge, and moves at rate (V/s) from the edge."""
+
+    def response(dt, start, final):
+        held = np.maximum(dt - LEAD, 0.0)
+        return final + tail * np.exp(-held / tau) + rate * held
+
+    return response
+
+
+def both_holds(timing, responses, long=None):
+    """Settling errors of the normal record, and of the long one with its droop lines."""
+    levels = [2.65, 0.65, 2.65][: len(responses)]
+    time, clock, generator, node = record(
+        levels, responses, [timing["hold"]] * len(responses), timing["dt"], timing["track"]
+    )
+    normal = find_samples(time, clock, generator, node)
+    hold = normal_hold(normal)
+    normal_errors = settle_errors(normal, time, node, timing["after"])
+
+    long = long or timing["long"]
+    time, clock, generator, node = record(levels, responses, [long] * len(responses), timing["dt"], timing["track"])
+    errors, droop = long_hold_errors(find_samples(time, clock, generator, node), time, node, hold, timing["after"])
+    return normal_errors, errors, droop
+
+
+@pytest.mark.parametrize("timing, tau", [(SLOW, 300e-9), (FAST, 30e-9)])
+def test_slow_tail_counts_in_full(timing, tau):
+    # 7 mV from the final value at the edge, 1.85 mV at 4/3 tau; the normal hold alone reads 0.52 mV
+    normal, errors, droop = both_holds(timing, [leaking(7e-3, tau, 0.0)])
+
+    assert normal[0] == pytest.approx(7e-3 * (np.exp(-4 / 3) - np.exp(-5 / 3)), rel=0.02)
+    assert errors[0] == pytest.approx(7e-3 * np.exp(-4 / 3), rel=0.02)
+    assert errors[0] > 1.4e-3
+    assert droop.rate[0] == pytest.approx(0.0, abs=1e-3 * 1e-3 / US)
+    assert droop.straight[0]
+
+
+@pytest.mark.parametrize("timing", [SLOW, FAST])
+@pytest.mark.parametrize("rate", [0.45e-3 / US, -0.45e-3 / US])
+def test_droop_counts_within_normal_hold(timing, rate):
+    # the line moves 0.045 mV (slow) or 0.0045 mV (fast) from the settling time to the normal
+    # hold's end, and 2.07 or 0.43 mV to the long hold's end
+    normal, errors, droop = both_holds(timing, [leaking(0.0, 1e-9, rate)])
+    within = abs(rate) * (timing["hold"] - timing["after"])
+
+    assert droop.rate[0] == pytest.approx(rate, rel=1e-3)
+    assert errors[0] == pytest.approx(within, rel=0.02)
+    assert normal[0] == pytest.approx(within, rel=0.02)
+
+
+@pytest.mark.parametrize(
+    "timing, tail, tau, rate, error",
+    [
+        # the tail 2e^-1 mV at 40 ns, the line 0.0045 mV to the normal hold's end, against it or with it
+        (FAST, 2e-3, 40e-9, 0.45e-3 / US, 2e-3 * np.exp(-1) - 0.0045e-3),
+        (FAST, 2e-3, 40e-9, -0.45e-3 / US, 2e-3 * np.exp(-1) + 0.0045e-3),
+        (SLOW, 7e-3, 300e-9, 0.45e-3 / US, 7e-3 * np.exp(-4 / 3) - 0.045e-3),
+        (SLOW, -7e-3, 300e-9, 0.45e-3 / US, 7e-3 * np.exp(-4 / 3) + 0.045e-3),
+    ],
+)
+def test_droop_and_tail(timing, tail, tau, rate, error):
+    # read against the long hold's end, the droop would hide 0.43 mV of the fast tail or add 2.07 mV
+    normal, errors, droop = both_holds(timing, [leaking(tail, tau, rate)])
+
+    assert droop.rate[0] == pytest.approx(rate, rel=1e-3)
+    assert errors[0] == pytest.approx(error, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_long_hold_worst_in_either_order(order):
+    responses = [leaking(2e-3, 40e-9, 0.45e-3 / US), leaking(1e-3, 40e-9, -0.2e-3 / US)][::order]
+    normal, errors, droop = both_holds(FAST, responses)
+
+    assert np.max(errors) == pytest.approx(2e-3 * np.exp(-1) - 0.0045e-3, rel=0.01)
+    assert np.min(errors) == pytest.approx(1e-3 * np.exp(-1) + 0.002e-3, rel=0.01)
+    assert droop.rate == pytest.approx([0.45e-3 / US, -0.2e-3 / US][::order], rel=1e-3)
+    assert np.max(np.abs(droop.rate)) == pytest.approx(0.45e-3 / US, rel=1e-3)
+
+
+def test_tail_not_over_is_taken_at_the_end():
+    # 300 ns in the fast range: still 0.3 mV moving when the fitted part starts, so no line is
+    # taken out and the tail counts against the final value
+    normal, errors, droop = both_holds(FAST, [leaking(2e-3, 300e-9, 0.0)])
+
+    assert not droop.straight[0]
+    assert errors[0] == pytest.approx(2e-3 * (np.exp(-40 / 300) - np.exp(-990 / 300)), rel=0.01)
+    assert errors[0] > 1.4e-3
+
+
+def test_long_hold_too_short_to_fit_fails():
+    with pytest.raises(WaveError, match="too short to fit, its last 40% starts 48.0 ns after the edge"):
+        both_holds(FAST, [leaking(0.0, 1e-9, 0.45e-3 / US)], long=80e-9)
+
+
+def test_unequal_normal_holds_fail():
+    time, clock, generator, node = record([2.65, 0.65, 2.65], [exponential(2e-9)] * 3, holds=[HOLD, 60e-9, HOLD])
+
+    with pytest.raises(WaveError, match="sample at 150.0 ns is held for 60.0 ns, not the normal hold of 50 ns"):
+        normal_hold(find_samples(time, clock, generator, node))
 
 
 def test_settled_to_wrong_value_fails():
