@@ -20,8 +20,9 @@ Where the figures come from
   from the transistors at the same corner. Noise figures are estimates from .noise, because
   ngspice has no periodic noise analysis.
 
-Corners: tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 105 C), ff_cold (3.6 V, -40 C),
-ff_hot (3.6 V, 105 C), typical passives. Corner crossings (sf, fs, supply and temperature against
+Corners: tt (3.3 V, 27 C) with typical passives, ss_cold (3.0 V, -40 C) and ss_hot (3.0 V, 105 C)
+with the kit's wcs passives (resistors, capacitors and bipolars), ff_cold (3.6 V, -40 C) and ff_hot
+(3.6 V, 105 C) with its bcs passives. Corner crossings (sf, fs, supply and temperature against
 process, passives against transistors) were run once outside CI on the blocks' shortest benches:
 ``doc/crossings.rst``.
 
