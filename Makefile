@@ -16,8 +16,8 @@ DATASHEET_SCHEMATIC := settle_fast settle_slow
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# whole circuit at the typical corner: held error and fast settling error
-main: setup
+# whole circuit at the typical corner, the drawn core from its layout: held error and fast settling error
+main: setup layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) settle_fast --corner tt
 
@@ -52,7 +52,7 @@ rebuilt-tables:
 	$(PYTHON) sizing/gmid.py build/tables
 
 # block benches without a row, one corner after another
-switch bias:
+switch bias: layout
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) $@ --corner $$corner || exit 1; done
 
 # RUNS OUTSIDE CI
@@ -60,7 +60,7 @@ switch bias:
 # its status is not used; the record fails where a bench printed an error or left no figures.
 
 # shortest bench of each block at the corner crossings, one crossing after another
-crossings: setup
+crossings: setup layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		echo "signoff sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $$corner"; \
@@ -81,7 +81,7 @@ swsoa: setup
 		exit $$status
 
 # the offset bench on 300 mismatch samples, beside the 30 that CI runs
-offset300: setup
+offset300: setup layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) offset -j 2 --out build/offset30 > build/offset30.log 2>&1; cat build/offset30.log
 	$(SIGNOFF) sim $(CONFIG) offset --samples 300 -j 2 --out build/offset300 > build/offset300.log 2>&1; \

@@ -190,9 +190,11 @@ layout script; wide metals spaced as the kit's rules ask) and signoff's DRC pass
 Two commands do all the set-up on a fresh machine:
 
 ```
-make main    # whole circuit at tt: held error and fast settling error
+make main    # the core's layout, then the whole circuit at tt: held error and fast settling error
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
+
+`.ci/run` runs both on a clean clone, `make main` first.
 
 Python 3 with numpy, pytest, gdstk and matplotlib is installed by `make setup` from `requirements.txt`.
 `.ci/run` installs the distribution's Icarus Verilog (`iverilog`) where none is on the machine.
