@@ -9,13 +9,14 @@ VCLK clkg 0 pulse({vdd} 0 55n 1n 1n 49n 100n)
 VEN eng 0 pwl(0 {vdd} 10n {vdd} 11n 0 1010n 0 1011n {vdd})
 VRANGE rangeg 0 {vdd}
 
-* the same 2 V step 10 ns before the edges 1.045 us and 5.045 us after enable
-VGEN gen 0 pwl(0 {a} 2045n {a} 2046n {b} 2105n {b} 2106n {a} 6045n {a} 6046n {b})
+* the same 2 V step 10 ns before the edges 1.045 us and 2.045 us after enable; samples at a
+* came within 1 uV of their value 5 us after enable by 1.55 us after it, at every corner
+VGEN gen 0 pwl(0 {a} 2045n {a} 2046n {b} 2105n {b} 2106n {a} 3045n {a} 3046n {b})
 
 .control
 set num_threads=1
 save v(clk) v(gen) v(vout)
-tran 0.5n 6.11u
+tran 0.5n 3.11u
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk) v(gen) v(vout)
