@@ -4,10 +4,12 @@ VDD vdd 0 {vdd}
 .include iref.spice
 
 * SOURCE IMPEDANCES
+* VIN's generator resistance is a parameter, so that signoff sim --at rsrc=... can sweep it.
+.param rsrc=100
 RCLK clkg clk 200
 REN eng en 200
 RRANGE rangeg range 200
-RGEN gen vin 100
+RGEN gen vin {rsrc}
 
 * DEVICE AND DAC LOAD
 XDUT vdd 0 vin vout clk range en iref leaf
