@@ -11,7 +11,7 @@ DATASHEET_EXTRACTED := settle_fast settle_slow sfdr stability
 DATASHEET_SCHEMATIC := settle_fast settle_slow
 
 .PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300 layout layout-png \
-	model-records datasheet-runs datasheet datasheet-table
+	model-records datasheet-runs datasheet datasheet-table input-load noise
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -88,6 +88,41 @@ offset300: setup
 		cat build/offset300.log
 	$(PYTHON) -m leaf.mismatch --output doc/offset300.rst \
 		--run 30 build/offset30 build/offset30.log --run 300 build/offset300 build/offset300.log
+
+# the load that VIN puts on its source: input capacitance in track and hold, and the held and fast
+# settling errors against the source resistance, every block from its schematic
+INPUT_CAP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+INPUT_LOAD_CORNERS := tt,ss_hot
+RSRC_FAST := 100,150,220,330,470,1k,2.2k,4.7k,10k
+RSRC_SLOW := 100,1k,2.2k,4.7k,10k,22k,47k,100k
+input-load: setup
+	@mkdir -p build/input_load
+	$(SIGNOFF) sim $(OUTSIDE) input_cap --corner $(INPUT_CAP_CORNERS) --schematic -j 2 --out build/input_load/cap \
+		> build/input_load/cap.log 2>&1; cat build/input_load/cap.log
+	$(SIGNOFF) sim $(OUTSIDE) function settle_fast --corner $(INPUT_LOAD_CORNERS) --at rsrc=$(RSRC_FAST) --schematic \
+		-j 2 --out build/input_load/fast > build/input_load/fast.log 2>&1; cat build/input_load/fast.log
+	$(SIGNOFF) sim $(OUTSIDE) function_slow --corner $(INPUT_LOAD_CORNERS) --at rsrc=$(RSRC_SLOW) --schematic \
+		-j 2 --out build/input_load/slow > build/input_load/slow.log 2>&1; cat build/input_load/slow.log
+	$(PYTHON) -m leaf.input_load --cap build/input_load/cap build/input_load/cap.log \
+		--fast build/input_load/fast build/input_load/fast.log --slow build/input_load/slow build/input_load/slow.log \
+		--cap-corners $(INPUT_CAP_CORNERS) --corners $(INPUT_LOAD_CORNERS) \
+		--fast-values $(RSRC_FAST) --slow-values $(RSRC_SLOW) --commit "$$(git describe --always --dirty)" \
+		--command "make input-load" \
+		--command "signoff sim $(OUTSIDE) input_cap --corner $(INPUT_CAP_CORNERS) --schematic" \
+		--command "signoff sim $(OUTSIDE) function settle_fast --corner $(INPUT_LOAD_CORNERS) --at rsrc=$(RSRC_FAST) --schematic" \
+		--command "signoff sim $(OUTSIDE) function_slow --corner $(INPUT_LOAD_CORNERS) --at rsrc=$(RSRC_SLOW) --schematic" \
+		--output doc/input_load.rst --datasheet-output doc/datasheet_input.rst
+
+# the follower's output noise by device group, from .noise in track, every block from its schematic
+NOISE_CORNERS := tt,ss_hot
+noise: setup
+	@mkdir -p build
+	$(SIGNOFF) sim $(OUTSIDE) noise --corner $(NOISE_CORNERS) --schematic -j 2 --out build/noise > build/noise.log 2>&1; \
+		cat build/noise.log
+	$(PYTHON) -m leaf.noise --folder build/noise --log build/noise.log --corners $(NOISE_CORNERS) \
+		--commit "$$(git describe --always --dirty)" \
+		--command "signoff sim $(OUTSIDE) noise --corner $(NOISE_CORNERS) --schematic (make noise)" \
+		--output doc/noise.rst --datasheet-output doc/datasheet_noise.rst
 
 # long records with the real-number model at tt: its figures from the model bench, one point of each
 # curve against the sfdr bench and its slow-range twin
