@@ -93,8 +93,8 @@ offset300: setup
 # settling errors against the source resistance, every block from its schematic
 INPUT_CAP_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 INPUT_LOAD_CORNERS := tt,ss_hot
-RSRC_FAST := 100,150,220,330,470,1k,2.2k,4.7k,10k
-RSRC_SLOW := 100,1k,2.2k,4.7k,10k,22k,47k,100k
+RSRC_FAST := 100,150,220,330,470,680,1k,2.2k,3.3k,4.7k,10k
+RSRC_SLOW := 100,1k,2.2k,4.7k,10k,22k,33k,47k,100k
 input-load: setup
 	@mkdir -p build/input_load
 	$(SIGNOFF) sim $(OUTSIDE) input_cap --corner $(INPUT_CAP_CORNERS) --schematic -j 2 --out build/input_load/cap \
@@ -114,7 +114,7 @@ input-load: setup
 		--output doc/input_load.rst --datasheet-output doc/datasheet_input.rst
 
 # the follower's output noise by device group, from .noise in track, every block from its schematic
-NOISE_CORNERS := tt,ss_hot
+NOISE_CORNERS := tt,ss_hot,ff_hot
 noise: setup
 	@mkdir -p build
 	$(SIGNOFF) sim $(OUTSIDE) noise --corner $(NOISE_CORNERS) --schematic -j 2 --out build/noise > build/noise.log 2>&1; \

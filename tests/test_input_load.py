@@ -144,6 +144,7 @@ def test_record_written(tmp_path):
     assert "   * - fast\n     - held error (function)\n     - 10 mV\n     - 1 kohm (next value run, 10 kohm, " \
            "gives 700 mV)" in text
     assert "   * - slow\n     - held error (function_slow)\n     - 10 mV\n     - 10 kohm or more" in text
+    assert ".. list-table:: Held error after a 2 V step, fast range (settle_fast), mV (limit 10 mV)" in text
     datasheet = (tmp_path / "datasheet.rst").read_text()
     assert "   * - Input capacitance in track\n     - 2.90 to 3.00 pF" in datasheet
     assert "   * - Input capacitance in hold\n     - 1.40 to 1.45 pF" in datasheet
