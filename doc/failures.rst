@@ -116,6 +116,36 @@ Aligned PHI and PHIB
   A NAND3 front stage that aligned PHIB with PHI gave a 3 mV pedestal step near 1.4 V and 63.8 dB
   at tt. Fix: PHIB lags PHI by one stage.
 
+Smaller input-side capacitor (not taken)
+  The 1.35 pF input-side capacitor makes the source see about 3.2 to 3.5 pF in track and 1.4 pF
+  in hold at tt (Input load), more than the 2 pF DAC that LEAF isolates. Two smaller capacitors
+  were tried against these marks: a pedestal within 4 mV anywhere and 0.5 mV off its line at
+  every corner, and a held error (function) no larger than with 1.35 pF. The runs are
+  ``signoff sim signoff/leaf.toml switch function --corner ss_hot,ff_cold,ff_hot --schematic``
+  on commit 08a57d1 with only XCIN changed, and the same command on the committed switch beside
+  them. Pedestal, largest (off its line), hold-node SFDR and held error:
+
+  =========  =========  ================  =========  ===========
+  Corner     XCIN       Pedestal          Hold SFDR  Held error
+  =========  =========  ================  =========  ===========
+  ss_hot     1.35 pF    1.41 (0.34) mV    59.6 dB    2.14 mV
+  ss_hot     0.90 pF    1.99 (0.48) mV    59.6 dB    2.38 mV
+  ss_hot     0.60 pF    3.25 (0.80) mV    59.5 dB    3.46 mV
+  ff_cold    1.35 pF    1.85 (0.53) mV    65.4 dB    1.91 mV
+  ff_cold    0.90 pF    5.02 (1.45) mV    64.6 dB    5.08 mV
+  ff_cold    0.60 pF    8.37 (2.47) mV    61.0 dB    8.44 mV
+  ff_hot     1.35 pF    2.36 (0.56) mV    63.7 dB    3.39 mV
+  ff_hot     0.90 pF    4.17 (1.00) mV    63.6 dB    4.65 mV
+  ff_hot     0.60 pF    7.03 (1.72) mV    61.7 dB    7.49 mV
+  =========  =========  ================  =========  ===========
+
+  Both fail at ff_cold and ff_hot, and the held error grows at all three corners. Cause: with less
+  capacitance on VIN the source side's impedance during the gate edge rises again, and the hold
+  side takes more than half of the channel charge, most where the PMOS conducts alone (at ff_cold
+  the pedestal at VDD-0.1 V is 1.85, 5.02 and 8.37 mV, at 0.1 V 1.68, 0.08 and -1.40 mV). The
+  switch keeps 1.35 pF, and the datasheet gives the source resistance that the larger load needs.
+  The committed switch is itself 0.53 and 0.56 mV off its line at ff_cold and ff_hot.
+
 Behavioural generator in a .dc sweep
   A B-source generator written in ``time`` made the switch bench's .dc sweep fail at the ss
   corners. Fix: a PWL staircase and a SIN source selected by alterparam.

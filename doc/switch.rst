@@ -35,7 +35,9 @@ Choice
   alone the VIN pin dips while the gates fall and the hold node takes about two thirds of the
   channel charge; the input-side capacitor makes both sides alike, so the split is even. This is
   the third attempt below, taken into the design once the amplifier's REF and cascode line
-  recovered fast (see Results).
+  recovered fast (see Results). The capacitor is the larger part of the load on VIN (Input load).
+  At 0.90 and 0.60 pF the pedestal reaches 5.0 and 8.4 mV at ff_cold and the held error grows at
+  ss_hot, ff_cold and ff_hot (Design failures, smaller input-side capacitor), so it stays at 1.35 pF.
 
 Results with the amplifier as load
 ----------------------------------
