@@ -121,7 +121,7 @@ noise: setup
 		cat build/noise.log
 	$(PYTHON) -m leaf.noise --folder build/noise --log build/noise.log --corners $(NOISE_CORNERS) \
 		--commit "$$(git describe --always --dirty)" \
-		--command "signoff sim $(OUTSIDE) noise --corner $(NOISE_CORNERS) --schematic (make noise)" \
+		--command "signoff sim $(OUTSIDE) noise --corner $(NOISE_CORNERS) --schematic" \
 		--output doc/noise.rst --datasheet-output doc/datasheet_noise.rst
 
 # long records with the real-number model at tt: its figures from the model bench, one point of each

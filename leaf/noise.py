@@ -300,7 +300,7 @@ bench's reference current into IREF and 2 pF of cap_cmim on VOUT, its input at m
 block from its schematic. The held sample carries this noise as VOUT settles, and on top of it the
 hold capacitor's kT/C, frozen when the switch opens, which is not part of these figures.
 
-The runs are ``{command}`` at commit {commit} (signoff named the netlists "{netlists}"). The bench
+``make noise`` ran ``{command}`` at commit {commit} (signoff named the netlists "{netlists}"). The bench
 ``noise`` runs ``.noise`` from {start} to {stop} at 20 points a decade with the sparse solver (KLU
 gives wrong .noise results). Each device's share is the sum of its noise generators' integrals
 from ngspice's integrated-noise plot. ngspice's own total per device of the kit's compact-model
