@@ -81,7 +81,7 @@ Operating conditions
    * - Input range
      - 0.1 V to VDD-0.1 V
    * - Source impedance
-     - 100 ohm (the benches' generator)
+     - 100 ohm (the benches' generator); what higher source resistance costs is under Input load
    * - Load
      - 2 pF (cap_cmim, the DAC)
    * - Sampling rate
@@ -155,6 +155,28 @@ Phase margin and unity-gain frequency of the follower's loop against the input l
 ranges, tt, extracted core (``make datasheet-runs``, the stability bench's table).
 
 .. image:: stability.png
+
+Input load
+^^^^^^^^^^
+
+In hold VIN sees the switch's 1.35 pF input-side capacitor, and in track also the hold capacitor
+and the amplifier's input through the closed switch. A source that charges this load too slowly
+leaves its error in the held sample. The table below is
+from ``make input-load``, schematic, with its limits from the held and settle_fast rows; the record
+Input load has the capacitance at each level and corner and the errors at each resistance.
+
+.. include:: datasheet_input.rst
+
+Noise
+^^^^^
+
+The follower's output noise in track, an estimate from .noise because ngspice has no periodic
+noise analysis, from ``make noise``, schematic, at mid-supply. The record Follower noise gives the
+shares of each device group and the band. The held sample also carries the hold capacitor's kT/C
+(53 uV rms at 27 C), and the SNR column takes a full-scale sine of 3.3 V peak to peak with the
+10-bit quantisation noise, the follower's noise and kT/C.
+
+.. include:: datasheet_noise.rst
 
 Model figures
 -------------

@@ -129,7 +129,10 @@ the 300, worst 59.3 dB), and `make model-records` (`doc/model_records.rst`, the 
 records at tt: SFDR of 4096 samples at 2.8 Vpp from 72.7 dB at 0.2 MHz to 57.3 dB at 4.9 MHz in
 the fast range and 71.3 to 72.4 dB in the slow range; at the point checked, 1.016 MHz, the model
 reads 68.7 dB against the transistors' 62.6 dB, at 101.6 kHz 72.1 dB against 72.8 dB; held error
-in 1 mV steps at most 1.68 mV, 0.025 mV from the transistors at 1.6 V). Their
+in 1 mV steps at most 1.68 mV, 0.025 mV from the transistors at 1.6 V), `make input-load`
+(`doc/input_load.rst`, the input capacitance in track and hold and the held and fast settling
+errors against the source resistance, schematic) and `make noise` (`doc/noise.rst`, the follower's
+output noise by device group from .noise, schematic). Their
 configuration, `signoff/outside/leaf_outside.toml`, sits outside the folder that `make test` reads.
 The switch bench's figures at every corner are in `doc/switch.rst`.
 
