@@ -2,8 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from leaf.input_load import (PLACES, RANGES, STATES, largest_met, main, need_text, read_sweep_log,
-                             spice_number)
+from leaf.input_load import (PLACES, RANGES, STATES, capacitance_span, largest_met, main, need_text,
+                             read_sweep_log, spice_number)
 from leaf.runs import RunError
 
 CASES = Path(__file__).parent / "cases" / "input_load"
@@ -38,6 +38,16 @@ def test_largest_met_stops_at_the_first_miss():
     # a value that meets again above a miss does not count
     assert largest_met({"tt": {100.0: 1.0, 1000.0: 20.0, 10000.0: 2.0}}, 10.0) == (100.0, (1000.0, 20.0))
     assert largest_met({"tt": {100.0: 11.0, 1000.0: 2.0}}, 10.0) == (None, (100.0, 11.0))
+
+
+@pytest.mark.parametrize("corners", [("tt", "ss_hot"), ("ss_hot", "tt")])
+def test_capacitance_span_over_corners_in_either_order(corners):
+    first, second = corners
+    capacitance = {first: {("track", "fast", "mid"): 3.4, ("hold", "fast", "mid"): 1.2},
+                   second: {("track", "fast", "mid"): 2.9, ("hold", "fast", "mid"): 1.5}}
+
+    assert capacitance_span(capacitance, "track") == (2.9, 3.4)
+    assert capacitance_span(capacitance, "hold") == (1.2, 1.5)
 
 
 def test_need_text():
