@@ -116,6 +116,56 @@ Aligned PHI and PHIB
   A NAND3 front stage that aligned PHIB with PHI gave a 3 mV pedestal step near 1.4 V and 63.8 dB
   at tt. Fix: PHIB lags PHI by one stage.
 
+Smaller input-side capacitor (not taken)
+  The 1.35 pF input-side capacitor makes the source see about 3.2 to 3.5 pF in track and 1.4 pF
+  in hold at tt (Input load), more than the 2 pF DAC that LEAF isolates. Two smaller capacitors
+  were tried against these marks: a pedestal within 4 mV anywhere and 0.5 mV off its line at
+  every corner, and a held error (function) no larger than with 1.35 pF. The runs are
+  ``signoff sim signoff/leaf.toml switch function --corner ss_hot,ff_cold,ff_hot --schematic``
+  on commit 08a57d1 with only XCIN changed, and the same command on the committed switch beside
+  them. Pedestal, largest (off its line), hold-node SFDR and held error:
+
+  =========  =========  ================  =========  ===========
+  Corner     XCIN       Pedestal          Hold SFDR  Held error
+  =========  =========  ================  =========  ===========
+  ss_hot     1.35 pF    1.41 (0.34) mV    59.6 dB    2.14 mV
+  ss_hot     0.90 pF    1.99 (0.48) mV    59.6 dB    2.38 mV
+  ss_hot     0.60 pF    3.25 (0.80) mV    59.5 dB    3.46 mV
+  ff_cold    1.35 pF    1.85 (0.53) mV    65.4 dB    1.91 mV
+  ff_cold    0.90 pF    5.02 (1.45) mV    64.6 dB    5.08 mV
+  ff_cold    0.60 pF    8.37 (2.47) mV    61.0 dB    8.44 mV
+  ff_hot     1.35 pF    2.36 (0.56) mV    63.7 dB    3.39 mV
+  ff_hot     0.90 pF    4.17 (1.00) mV    63.6 dB    4.65 mV
+  ff_hot     0.60 pF    7.03 (1.72) mV    61.7 dB    7.49 mV
+  =========  =========  ================  =========  ===========
+
+  Both fail at ff_cold and ff_hot, and the held error grows at all three corners. Cause: with less
+  capacitance on VIN the source side's impedance during the gate edge rises again, and the hold
+  side takes more than half of the channel charge, most where the PMOS conducts alone (at ff_cold
+  the pedestal at VDD-0.1 V is 1.85, 5.02 and 8.37 mV, at 0.1 V 1.68, 0.08 and -1.40 mV). The
+  switch keeps 1.35 pF, and the datasheet gives the source resistance that the larger load needs.
+  The committed switch is itself 0.53 and 0.56 mV off its line at ff_cold and ff_hot.
+
+settle_fast against the source resistance (open)
+  With 150 to 330 ohm behind VIN, settle_fast reads 10.6 to 11.6 mV at ss_hot, against 0.49 to
+  0.50 mV at tt (schematic, ``make input-load`` at commit e05216d, Input load). Cause: after the
+  step from 2.5 V to 0.5 V the held error is -9.64 mV at 100 ohm and grows with the source
+  resistance to -11.25 mV at 330 ohm (kick -7.81 to -8.85 mV), past the 10 mV at which the settling
+  measurement counts the held error as the error. At 470 ohm the tracking lag through the source,
+  of the opposite sign, cancels part of the kick (-7.91 mV, settle_fast 0.54 mV), and from 680 ohm
+  the lag itself is the error (24.8 mV). No fix: settle_fast holds at the specification's 100 ohm,
+  and the datasheet gives 100 ohm as the source that settle_fast allows. A smaller kick would
+  widen it.
+
+Noise totals per device
+  On a test deck of one hv NMOS and one rhigh resistor, ngspice's integrated total of the NMOS
+  alone (onoise_total_<device>) read 633 uV against 161 uV for the whole output. Cause: for the
+  kit's compact-model devices the integrated total per device does not match the sum of that
+  device's own generators (in the follower XMN1 reads 94.2 uV against 50.9 uV at tt, fast range),
+  while the generators add up to onoise_total, and on the test deck each device's spectral
+  density agrees with its generators. Fix: the breakdown sums each device's generators, and the record checks the sum
+  against onoise_total and against its own integral of the spectrum.
+
 Behavioural generator in a .dc sweep
   A B-source generator written in ``time`` made the switch bench's .dc sweep fail at the ss
   corners. Fix: a PWL staircase and a SIN source selected by alterparam.
