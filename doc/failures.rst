@@ -387,6 +387,107 @@ Hold-node tracks beside the pairs' tails (open)
   that row to rest on the draw (11 of 300 below 62 dB). The shield goes in once sfdr_mismatch holds
   with margin (sfdr_mismatch met on one draw only).
 
+Amplifier, second iteration
+---------------------------
+
+The open rows (settle_slow, sfdr, ugf_spread) and sfdr_mismatch were worked together in this
+iteration, on the schematic, one bench at a corner (``signoff sim signoff/leaf.toml BENCH --corner
+C --schematic`` on copies of the project; a ``.dc`` sweep of the follower with the pairs' gm, the
+output devices' currents and the static offset, and an ``op`` listing, as design aids). Each
+variant below is whole: every knob that it names is set together.
+
+Variant 1: pairs sized from the slow kick, gm balanced at the full tail
+  NMOS pairs 10u/2.6u (26 um^2, W/L 3.85), PMOS 24u/1.5u (36 um^2), steering three times each;
+  Miller capacitors 0.35 pF (15.3 um) for the pairs' lower gm; slow-range pair 0.2 pF with its
+  range switches moved to X1 and Y1. The two pairs' gm at the full tail came within 5 % of each
+  other at every corner (0.95 to 1.00) and the gm sum within -11.1 to +11.3 % of mid-supply. The
+  fast kick fell from 7.8 to 2.8 mV at ss_hot. But settle_slow read 11.45 mV at ff_hot (the step
+  from 0.1 to 1.5 V, kick 11.1 mV), sfdr 59.3 dB at ss_hot and 58.2 dB at ff_hot, and ugf_spread
+  25 to 47 %. Cause of the sfdr miss at ff_hot: a systematic offset step of 8.1 mV between the
+  PMOS and NMOS regions (``.dc`` sweep). At ff_hot the output PMOS gate sits only 0.63 V below VDD,
+  so with the folding source's 0.37 V VDSAT the cascodes XM7 and XM8 had 0.12 V and 0.09 V across
+  them (triode), and the leg currents no longer matched between the two regions. The same step,
+  divided by the lower pair gm, is larger than before in volts.
+
+Variant 2: longer cascodes
+  Variant 1 with XM7 to XM10 at L = 1 um and twice the width: the step fell only to 7.2 mV at
+  ff_hot, so output resistance was not the cause. Headroom was.
+
+Variant 3: headroom for the folding cascodes
+  Variant 1 with XM5, XM6, XM7, XM8, XM9, XM10, XM11 and XM12 twice as wide (and XM5D, XM29 with
+  them), the PMOS cascode line's diode XMCP at 9u/2.8u and the NMOS one XMCN at 1u/4u, so that
+  XM5 has 0.41 V and XM7 0.22 V at ff_hot. The offset step fell to 0.6 to 1.7 mV at every corner
+  and sfdr rose to 65.7 dB at ff_hot, but read 61.5 dB at ss_hot. The hold node itself read
+  61.8 dB there, 62.8 dB already 5 ns after the edge, so at ss_hot the switch's tracking sets
+  sfdr and the amplifier adds 0.3 dB. settle_slow still read 12.3 mV at ff_hot. A copy of the
+  deck that saves the tails shows the cause: on the step from 0.1 to 1.5 V the output lags 1.3 V
+  at the edge, XMP1 (gate on the hold node) is off with TP held one VSG above INN, and as INN
+  catches up TP rises 0.9 V and XMP1's channel forms under its gate. The kick is that channel's
+  charge, (4/3) I L^2 / (mu Veff), at a fixed gm proportional to L^2.
+
+Variant 4: 300 uA folding legs (ugf_spread)
+  Variant 3 with XM5 and XM6 at 360 um for 300 uA legs: the floating class-AB pair's current
+  varies less between the regions (210 to 300 uA against 110 to 200), the output quiescent
+  current falls (126 uA at mid-supply and 189 uA at VDD-0.1 V at ff_hot, against 244 and 345),
+  and ugf_spread fell to 16.3, 9.0, 22.3, 10.5 and 25.8 % at tt, ss_cold, ss_hot, ff_cold and
+  ff_hot. But pm_fast fell to 50.7 degrees at ff_cold and 52.3 at ff_hot (lower output pole), and
+  with XMPO's gate nearer VDD the offset step at ff_hot came back (12.3 mV).
+
+Variant 5: short pairs at the offset rows' areas
+  Variant 3 with NMOS pairs 8.1u/2.1u (17 um^2) and PMOS 16u/1u (16 um^2): kick 5.4 mV at
+  ff_hot and 3.8 mV at ss_hot, settle_slow met, sfdr 62.9 and 67.4 dB at ss_hot and ff_hot,
+  pm_fast 62.0 degrees. But offset_high read 18.3 mV and offset_low -15.3 mV (30 samples),
+  sfdr_mismatch 59.4 dB on 4 of 30. Per region the PMOS region's offset sigma was 5.0 mV against
+  3.5 mV in the NMOS region: the bottom mirror carries 290 uA there, and its mismatch current,
+  divided by the pairs' 0.25 mS, dominates.
+
+Variant 6: wide output devices with 300 uA legs (ugf_spread)
+  Variant 5 with XMPO 400u, XMNO 140u, their class-AB references doubled and 300 uA legs:
+  ugf_spread 11.7, 10.4, 17.8, 12.2 and 25.6 %, but pm_fast 49.6 to 56.1 degrees at tt, ss_cold
+  and the fast corners, and XMPO's gate only 0.5 V below VDD at ff_hot, so the cascodes went into
+  triode again and the offset step read 27 mV there.
+
+Further steps toward the design (the offset rows against the kick and the phase margin)
+  * Bottom mirror 120u/3u with PMOS pairs at 1.4 um: offset rows 14.1 and -12.2 mV, but the kick
+    back to 9.9 mV at ff_hot (L^2). With PMOS at 1 um: 14.6 and -13.0 mV.
+  * NMOS 12.6u/2.1u, PMOS 24u/1u, bottom mirror 120u/3u: offset 11.9 and -10.6 mV, kick 6.9 mV,
+    but pm_fast 44.9 degrees at ff_hot. The mirror's gates load its diode node D, whose pole
+    (about 86 MHz with 360 um^2 per device) sits near the loop's unity-gain frequency. With the
+    mirror back at 80u/2u, 57.0 degrees but offset_high 15.0 mV.
+  * NMOS pairs at 30 um^2 (13.4u/2.24u): offset_high still 14.95 mV, so the NMOS pair was not the
+    term that sets it.
+  * NMOS 16u/2u, PMOS 32u/1u, bottom mirror 100u/2.5u, Miller capacitors 0.47 pF: offset 11.5 and
+    -10.1 mV, sfdr_mismatch 1 of 30 below 62 dB, but kick 8.2 mV and held error 9.5 mV at ff_hot,
+    too close to the 10 mV at which the settling measurement counts it.
+
+Design: variant 7
+  NMOS pairs 14.4u/1.8u (26 um^2, W/L 8), PMOS 25.6u/0.8u (20.5 um^2, W/L 32), steering three
+  times each; folding sources XM5 and XM6 240u/2u, cascodes XM7 and XM8 160u/0.5u, bottom mirror
+  100u/2.5u, cascodes XM9 and XM10 80u/0.5u, XMCP 9u/2.8u, XMCN 1u/4u; Miller capacitors 0.47 pF
+  with 1.9 kohm (rppd 0.5u x 3.6u; 1.3 kohm gave 58.5 degrees at ff_hot), slow-range pair 0.2 pF
+  hung on OUT and switched to X1 and Y1. The two pairs' gm at the full tail are 0.375 and
+  0.388 mS at tt (3.3 % apart), and the gm sum stays within -8.0 to +12.7 %. On the schematic,
+  every corner: held error after every 2 V step 2.4 to 3.3 mV (fast) and 5.0 to 7.3 mV (slow),
+  sfdr 62.8 to 70.7 dB, pm_fast 61.4 to 72.4 degrees, offset 12.1 and -10.9 mV. The extracted
+  figures are in the README. What it gives up: sfdr_mismatch reads below 62 dB on more samples
+  than before (the pairs are smaller, and their own mismatch is the part of the step that gm
+  balance does not cancel), and ugf_spread still misses (next entry).
+
+Bound on ugf_spread
+  With the pairs' gm balanced, the input stage spreads the loop's unity-gain frequency by at most
+  +10 to +15 % (PMOS and NMOS regions, variant 7). The rails set the row: within 0.1 V of VDD the
+  unity-gain frequency falls 25 to 46 % (0.1 V from VSS, 1 to 24 %). There, the output device
+  carries 300 to 420 uA with 0.1 V across it and is in triode (XMPO at 3.5 V, ff_hot, variant 1: gm 1.48 mS
+  against gds 2.33 mS), and the Miller loop loses the ratio of the gate node's load to the output
+  stage's gain times the Miller capacitance. Lower rail current (variant 4) or wider output
+  devices (variant 6) bring the row to 9 to 26 %, but each lowers the output device's VSG, which
+  at ff_hot is 0.63 V today, while the folding source and its cascode need about 0.55 V under
+  XMPO's gate; they then lose the phase margin (50 to 56 degrees) and, with the cascodes in
+  triode, the offset step that sets sfdr (12 to 27 mV at ff_hot). No sizing of this topology, in
+  which the folding mesh drives the output gates directly, keeps the rails within 20 % with
+  pm_fast and sfdr met. Closing it needs more headroom at the output gates, a change of the output
+  stage's topology.
+
 Model
 -----
 
