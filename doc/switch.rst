@@ -42,23 +42,28 @@ Choice
 Results with the amplifier as load
 ----------------------------------
 
-Schematic, ``signoff sim signoff/leaf.toml switch --corner CORNER --schematic`` in one run over
-the five corners (commit 430dc05): half-size dummies, input-side capacitor and aligned gates.
+Schematic, ``signoff sim signoff/leaf.toml switch --schematic`` over the five corners on commit
+25578d4 (the amplifier's second iteration): half-size dummies, input-side capacitor and aligned
+gates.
 
 =========  ==============  =============  ============  ===========  ==============  =================
 Corner     Pedestal, max   Off its line   Hold SFDR     CLK to PHI   Clock current   Ron low/peak/top
 =========  ==============  =============  ============  ===========  ==============  =================
-tt         1.55 mV         0.40 mV        63.1 dB       0.78 ns      31.4 uA         61/162/101 ohm
-ss_cold    1.06 mV         0.28 mV        61.6 dB       0.85 ns      26.5 uA         53/221/126 ohm
-ss_hot     1.41 mV         0.34 mV        59.6 dB       1.09 ns      27.4 uA         89/255/159 ohm
-ff_cold    1.85 mV         0.53 mV        65.4 dB       0.58 ns      36.6 uA         43/104/67 ohm
-ff_hot     2.36 mV         0.56 mV        63.7 dB       0.75 ns      37.1 uA         69/131/88 ohm
+tt         2.05 mV         0.47 mV        68.2 dB       0.78 ns      31.4 uA         61/162/101 ohm
+ss_cold    1.37 mV         0.33 mV        65.9 dB       0.85 ns      26.5 uA         53/221/126 ohm
+ss_hot     1.75 mV         0.39 mV        63.0 dB       1.09 ns      27.4 uA         89/255/159 ohm
+ff_cold    2.43 mV         0.56 mV        70.7 dB       0.58 ns      36.6 uA         43/104/67 ohm
+ff_hot     3.16 mV         0.64 mV        69.0 dB       0.75 ns      37.1 uA         69/131/88 ohm
 =========  ==============  =============  ============  ===========  ==============  =================
 
-In the same run the power-down part reads 0.035 to 0.185 mV peak to peak on the hold node and 0.55
-to 1.09 uA in the clock generator. CLK to PHI is 1.09 ns at ss_hot, 0.09 ns over the settling
-budget's 1 ns (Architecture, fast settling); settle_fast holds there with 0.79 mV on the extracted
-core.
+The smaller input pairs of the second iteration kick the hold node less, so the hold-node SFDR
+rose by 3.3 to 5.3 dB against the first amplifier (59.6 to 65.4 dB, commit 430dc05). At ss_hot
+it is set by the switch's tracking: the hold node 5 ns after the edge already reads 62.8 dB on
+the sfdr bench (Design failures, variant 3). The pedestal is off its straight line by 0.56 and
+0.64 mV at ff_cold and ff_hot, over the plan's 0.5 mV.
+
+CLK to PHI is 1.09 ns at ss_hot, 0.09 ns over the settling budget's 1 ns (Architecture, fast
+settling).
 
 The figures below, down to the attempts, are from the switch with 0.69 and 0.65 dummies, before
 the change.
@@ -77,11 +82,10 @@ The gate timing is the same as with the stand-in load: PHI falls in 0.10 ns at t
 ff_cold, 0.15 at ss_hot), PHIB rises 0.18 ns after PHI falls (0.13 to 0.27 ns), and the dummies
 switch 0.39 to 0.83 ns after the main gates.
 
-Against the stand-in load, the pedestal changes by 0.5 mV or less, since the amplifier's input
-pairs take little charge after a 50 mV step, but the hold-node SFDR falls from 65 to 68 dB to 56.2
-to 59.7 dB. The held value now carries the kick of the input pairs, which follows the input's slope
-(Architecture, hold node budget). The hold node's held values already stay below the sfdr row's
-62 dB at every corner, so the sfdr miss (58.3 to 60.6 dB) starts at the hold node.
+With those dummies and against the stand-in load, the pedestal changed by 0.5 mV or less, since the amplifier's input
+pairs take little charge after a 50 mV step, but the hold-node SFDR fell from 65 to 68 dB to 56.2
+to 59.7 dB, since the held value carries the kick of the input pairs, which follows the input's
+slope (Architecture, hold node budget).
 
 Power-down run, same command: with EN low, PHI and DUM stay at 35 mV or less and PHIB and DUMB at
 VDD at every corner; the hold node moves by 2.1 to 3.4 mV peak to peak under the 2.8 Vpp tone (2.15
@@ -120,7 +124,8 @@ length) were tried against these marks: held error (function) at most 10 mV at e
 pedestal no worse than the committed switch's, and sfdr no lower than with the committed switch
 (60.1 dB at tt from signoff sim; 60.6, 59.1, 58.8 and 58.3 dB at ss_cold, ss_hot, ff_cold and
 ff_hot in the results table of the CI run), with the other rows kept. Every attempt fails one of
-them, so the committed switch keeps its 0.69 and 0.65 dummies.
+them at the time, so the switch kept its 0.69 and 0.65 dummies until the third attempt went into
+the design (Choice).
 
 For a first look, half-size dummies alone, on the stand-in bench at tt, leave -11.3 mV at 0.1 V and
 +17.6 mV at 3.2 V (ngspice on the staircase of the switch bench, 100 mV steps).
@@ -187,5 +192,5 @@ bench's own measurement after it.
    checked, is that the input capacitor lets the hold node jump faster at the start of tracking, so
    the input pairs see a faster edge.
 
-Attempt 3 is the closest. What it still needs is a PHIB path as fast as the PHI path rather than a
-slower PHI, and an answer for the sfdr loss at the hot corners.
+Attempt 3 went into the design once the amplifier's steering reference and cascode line recovered
+fast (Choice, and the results with the amplifier as load above).
