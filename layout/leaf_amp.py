@@ -20,39 +20,40 @@ import gdstk
 
 # DEVICES
 # W is the total width as in the schematic; fingers is the layout's count, a multiple of 4 in the
-# mirrored rows so that each device splits evenly about the row's centre, and may differ from the
-# schematic's ng (XMN1 to XMN4, XMP1 to XMP4). LVS sums parallel fingers.
+# mirrored rows so that each device splits evenly about the row's centre, elsewhere set to keep the input
+# rows low beside the pairs' short fingers (XMN5, XMRF, XMRE, XMP5, XMRT) or the widest row short (XMCP),
+# and may differ from the schematic's ng. No finger is wider than 10 um. LVS sums parallel fingers.
 DEVICES = {
     # name: (type, W, L, fingers, drain, gate, source)
-    "XMN1": ("n", 30, 2.2, 4, "X1", "INP", "TN"),
-    "XMN2": ("n", 30, 2.2, 4, "X2", "INN", "TN"),
-    "XMN3": ("n", 90, 2.2, 12, "VDD", "REF", "TN"),
-    "XMN4": ("n", 90, 2.2, 12, "VDD", "REF", "TN"),
-    "XMN5": ("n", 36, 2, 4, "TN", "BN1", "VSS"),
+    "XMN1": ("n", 14.4, 1.8, 4, "X1", "INP", "TN"),
+    "XMN2": ("n", 14.4, 1.8, 4, "X2", "INN", "TN"),
+    "XMN3": ("n", 43.2, 1.8, 12, "VDD", "REF", "TN"),
+    "XMN4": ("n", 43.2, 1.8, 12, "VDD", "REF", "TN"),
+    "XMN5": ("n", 36, 2, 8, "TN", "BN1", "VSS"),
     "XMN6": ("n", 1, 2, 1, "BN1", "BN1", "VSS"),
-    "XMP1": ("p", 50, 1.4, 4, "Y1", "INP", "TP"),
-    "XMP2": ("p", 50, 1.4, 4, "Y2", "INN", "TP"),
-    "XMP3": ("p", 150, 1.4, 12, "VSS", "REF", "TP"),
-    "XMP4": ("p", 150, 1.4, 12, "VSS", "REF", "TP"),
-    "XMP5": ("p", 72, 2, 8, "TP", "BP1", "VDD"),
+    "XMP1": ("p", 25.6, 0.8, 4, "Y1", "INP", "TP"),
+    "XMP2": ("p", 25.6, 0.8, 4, "Y2", "INN", "TP"),
+    "XMP3": ("p", 76.8, 0.8, 12, "VSS", "REF", "TP"),
+    "XMP4": ("p", 76.8, 0.8, 12, "VSS", "REF", "TP"),
+    "XMP5": ("p", 72, 2, 12, "TP", "BP1", "VDD"),
     "XMP6": ("p", 2, 2, 1, "BP1", "BP1", "VDD"),
     "XMR": ("n", 2, 0.6, 1, "RB", "EN", "VSS"),
-    "XMRT": ("p", 16, 0.5, 2, "RT", "RANGEB", "VDD"),
-    "XMRF": ("n", 8, 0.6, 1, "RF", "RANGE", "RS"),
-    "XMRE": ("n", 8, 0.6, 1, "RS", "EN", "VSS"),
+    "XMRT": ("p", 16, 0.5, 4, "RT", "RANGEB", "VDD"),
+    "XMRF": ("n", 8, 0.6, 2, "RF", "RANGE", "RS"),
+    "XMRE": ("n", 8, 0.6, 2, "RS", "EN", "VSS"),
     "XMC1": ("n", 1, 0.6, 1, "BN1", "ENB", "VSS"),
     "XMC2": ("p", 1, 0.5, 1, "BP1", "EN", "VDD"),
-    "XM5": ("p", 120, 2, 12, "X1", "BP2", "VDD"),
-    "XM6": ("p", 120, 2, 12, "X2", "BP2", "VDD"),
-    "XM5D": ("p", 3, 2, 1, "BP2", "BP2", "VDD"),
-    "XM7": ("p", 80, 0.5, 8, "A", "BP3", "X1"),
-    "XM8": ("p", 80, 0.5, 8, "C", "BP3", "X2"),
-    "XMCP": ("p", 4, 2.8, 4, "BP3", "BP3", "VDD"),
-    "XM11": ("n", 40, 2, 4, "Y1", "D", "VSS"),
-    "XM12": ("n", 40, 2, 4, "Y2", "D", "VSS"),
-    "XM9": ("n", 40, 0.5, 4, "B", "BN2", "Y1"),
-    "XM10": ("n", 40, 0.5, 4, "D", "BN2", "Y2"),
-    "XMCN": ("n", 1, 6, 1, "BN2", "BN2", "VSS"),
+    "XM5": ("p", 240, 2, 24, "X1", "BP2", "VDD"),
+    "XM6": ("p", 240, 2, 24, "X2", "BP2", "VDD"),
+    "XM5D": ("p", 6, 2, 1, "BP2", "BP2", "VDD"),
+    "XM7": ("p", 160, 0.5, 16, "A", "BP3", "X1"),
+    "XM8": ("p", 160, 0.5, 16, "C", "BP3", "X2"),
+    "XMCP": ("p", 9, 2.8, 1, "BP3", "BP3", "VDD"),
+    "XM11": ("n", 100, 2.5, 16, "Y1", "D", "VSS"),
+    "XM12": ("n", 100, 2.5, 16, "Y2", "D", "VSS"),
+    "XM9": ("n", 80, 0.5, 8, "B", "BN2", "Y1"),
+    "XM10": ("n", 80, 0.5, 8, "D", "BN2", "Y2"),
+    "XMCN": ("n", 1, 4, 1, "BN2", "BN2", "VSS"),
     "XM19": ("p", 20, 0.5, 2, "B", "BP4", "A"),
     "XM20": ("n", 10, 0.6, 2, "A", "BN3", "B"),
     "XM21": ("p", 20, 0.5, 2, "D", "BP4", "C"),
@@ -61,14 +62,14 @@ DEVICES = {
     "XM26": ("p", 1.1, 0.5, 1, "BP4", "BP4", "P1"),
     "XM27": ("n", 1.33, 0.6, 1, "N1", "N1", "VSS"),
     "XM28": ("n", 0.55, 0.6, 1, "BN3", "BN3", "N1"),
-    "XM29": ("n", 1, 2, 1, "N2", "N2", "VSS"),
+    "XM29": ("n", 2.5, 2.5, 1, "N2", "N2", "VSS"),
     "XM30": ("n", 0.55, 0.6, 1, "BN4", "BN4", "N2"),
     "XMPO": ("p", 200, 0.5, 20, "OUT", "A", "VDD"),
     "XMNO": ("n", 70, 0.6, 7, "OUT", "B", "VSS"),
-    "XMS1": ("n", 4, 0.6, 1, "M1", "RANGEB", "OUT"),
-    "XMS2": ("p", 8, 0.5, 1, "M1", "RANGE", "OUT"),
-    "XMS3": ("n", 4, 0.6, 1, "M2", "RANGEB", "OUT"),
-    "XMS4": ("p", 8, 0.5, 1, "M2", "RANGE", "OUT"),
+    "XMS1": ("n", 4, 0.6, 1, "M1", "RANGEB", "X1"),
+    "XMS2": ("p", 8, 0.5, 1, "M1", "RANGE", "X1"),
+    "XMS3": ("n", 4, 0.6, 1, "M2", "RANGEB", "Y1"),
+    "XMS4": ("p", 8, 0.5, 1, "M2", "RANGE", "Y1"),
     "XMS5": ("p", 1, 0.5, 1, "M1", "RANGEB", "VDD"),
     "XMS6": ("n", 1, 0.6, 1, "M2", "RANGE", "VSS"),
     "XMD1": ("p", 2, 0.5, 1, "A", "EN", "VDD"),
@@ -91,15 +92,15 @@ RESISTORS = {
     "XR2": ("rhigh", 0.5, 14, "REF", "RB"),
     "XR3": ("rhigh", 1, 7.5, "RT", "REF"),
     "XR4": ("rhigh", 1, 7.5, "REF", "RF"),
-    "XRC1": ("rppd", 0.5, 3, "R1", "X1"),
-    "XRC2": ("rppd", 0.5, 3, "R2", "Y1"),
+    "XRC1": ("rppd", 0.5, 3.6, "R1", "X1"),
+    "XRC2": ("rppd", 0.5, 3.6, "R2", "Y1"),
 }
 CAPACITORS = {
     # name: (side, top plate, bottom plate)
-    "XCM4": (14.1, "M2", "Y1"),
-    "XCM1": (19, "OUT", "R1"),
-    "XCM2": (19, "OUT", "R2"),
-    "XCM3": (14.1, "M1", "X1"),
+    "XCM1": (17.7, "OUT", "R1"),
+    "XCM2": (17.7, "OUT", "R2"),
+    "XCM3": (11.4, "OUT", "M1"),
+    "XCM4": (11.4, "OUT", "M2"),
 }
 PORTS = "VDD VSS INP INN OUT EN RANGE BP1 BP2 BP3 BP4 BN1 BN2 BN3 BN4".split()
 
@@ -249,6 +250,10 @@ class Drawing:
             xs = [*xs, riser_x[net]]
             self.via(2, riser_x[net], y)
             self.reach(self.riser_ends, net, y)
+            # a pin's via pad closer to the riser's than Metal2's spacing: one pad over both (M2.b)
+            for at in xs:
+                if 0 < abs(at - riser_x[net]) < 0.29 + 0.21:
+                    self.box(METAL[2], min(at, riser_x[net]) - 0.145, y - 0.145, max(at, riser_x[net]) + 0.145, y + 0.145)
         if net == "VSS" and level == 2:
             for at in shields:
                 self.via(2, at, y)
@@ -302,7 +307,7 @@ def fingers_of(name):
     finger = width / fingers
     if abs(finger / 0.01 - round(finger / 0.01)) > 1e-6:
         raise SystemExit(f"{name}: finger width {finger:g} um is off the 10 nm grid")
-    return kind, finger, length, fingers
+    return kind, round(finger, 3), length, fingers
 
 
 def single(name):
@@ -528,13 +533,13 @@ def floorplan():
         # with its terminals up; the slow range's (XR2, XR1), then the fast range's (XR4, XR3)
         ("r", [Resistor("XR2", "bottom"), Resistor("XR4", "bottom")], ["REF", "VDD", "RT"], ["RB", "REF", "RF"],
          [(Resistor("XR1", "top"), (0, 1.5)), (Resistor("XR3", "top"), (1, 2.0))]),
-        # NMOS input pair in the middle of its steering pair; a VSS shield parts INP's track from TN's,
-        # which moves by up to 0.5 V while the held sample is kept
-        ("n", array([("XMN3", "XMN4"), ("XMN1", "XMN2")]), ["X1", "TN", "X2", "VDD"], ["INP", "VSS", "TN", "INN", "REF"]),
-        # NMOS tail, control inverters and range switches
-        ("n", [single(n) for n in ("XMN5", "XMN6", "XMC1", "XMR", "XMRF", "XMRE", "XMI1", "XMI3", "XMS1",
-                                   "XMS3", "XMS6")],
-         ["VSS", "TN", "BN1", "RB", "RF", "RS", "ENB", "RANGEB", "OUT", "M1", "M2"], ["BN1", "ENB", "EN", "RANGE", "RANGEB"]),
+        # NMOS input pair in the middle of its steering pair, and right of it the range switches, the NMOS
+        # tail, the divider switches XMR, XMRF and XMRE and the control inverters; a VSS shield parts INP's
+        # track from TN's, which moves by up to 0.5 V while the held sample is kept
+        ("n", array([("XMN3", "XMN4"), ("XMN1", "XMN2")])
+         + [single(n) for n in ("XMS1", "XMS3", "XMS6", "XMN5", "XMN6", "XMC1", "XMR", "XMRF", "XMRE", "XMI1", "XMI3")],
+         ["X1", "TN", "X2", "VDD", "VSS", "BN1", "RB", "RF", "RS", "ENB", "RANGEB", "M1", "M2", "Y1"],
+         ["INP", "VSS", "TN", "INN", "REF", "BN1", "ENB", "EN", "RANGE", "RANGEB"]),
         # bottom mirror
         ("n", array([("XM11", "XM12")]) + [single(n) for n in ("XM29", "XMCN", "XMD8", "XMD6")],
          ["Y1", "VSS", "Y2", "N2", "BN2", "D"], ["D", "-", "VSS", "N2", "BN2", "ENB"]),
@@ -548,16 +553,17 @@ def floorplan():
         ("p", [single(n) for n in ("XM25", "XM26", "XM19", "XM21", "XMPO", "XMD1")] + split(("XM7", "XM8"), "VDD"),
          ["A", "-", "B", "-", "C", "-", "D", "-", "OUT", "P1", "BP4", "-", "X1", "-", "X2", "VDD"],
          ["BP4", "P1", "A", "EN", "VDD", "BP3"]),
-        # top mirror
-        ("p", array([("XM5", "XM6")]) + [single("XM5D"), single("XMCP")],
-         ["X1", "VDD", "X2", "-", "BP2", "BP3"], ["BP2", "VDD", "BP3"]),
-        # PMOS tail, control inverters, range switches and clamps
-        ("p", [single(n) for n in ("XMP5", "XMP6", "XMC2", "XMRT", "XMI2", "XMI4", "XMS2", "XMS4", "XMS5", "XMD3",
-                                   "XMD4", "XMD5")],
-         ["VDD", "TP", "BP1", "RT", "ENB", "RANGEB", "OUT", "M1", "M2", "BP2", "BP3", "BP4"],
-         ["BP1", "EN", "RANGE", "RANGEB"]),
-        # PMOS input pair in the middle of its steering pair, INP shielded from TP in the same way
-        ("p", array([("XMP3", "XMP4"), ("XMP1", "XMP2")]), ["Y1", "TP", "Y2", "VSS"], ["INP", "VSS", "TP", "INN", "REF"]),
+        # top mirror, with the BP3 diode XMCP and its clamp XMD4 at the row's left end, so that BP3's tracks
+        # stop short of the array
+        ("p", [single("XMD4"), single("XMCP")] + array([("XM5", "XM6")]) + [single("XM5D")],
+         ["X1", "VDD", "X2", "-", "BP2", "BP3"], ["BP2", "VDD", "BP3", "EN"]),
+        # PMOS input pair in the middle of its steering pair, INP shielded from TP in the same way, and right
+        # of it the range switches, the PMOS tail, the fast divider's switch XMRT, inverters and clamps
+        ("p", array([("XMP3", "XMP4"), ("XMP1", "XMP2")])
+         + [single(n) for n in ("XMS2", "XMS4", "XMS5", "XMP5", "XMP6", "XMC2", "XMRT", "XMI2", "XMI4", "XMD3",
+                                "XMD5")],
+         ["Y1", "TP", "Y2", "VSS", "VDD", "BP1", "RT", "ENB", "RANGEB", "BP2", "BP4", "M1", "M2", "X1"],
+         ["INP", "VSS", "TP", "INN", "REF", "BP1", "EN", "RANGE", "RANGEB"]),
         "well",
         # Miller resistors
         ("r", [Resistor("XRC1", "top"), Resistor("XRC2", "top")], ["R1", "X1", "R2", "Y1"], []),
@@ -602,7 +608,7 @@ def build(plan):
 
 def capacitors(y):
     """The Miller capacitors in a row, both plates brought down to Metal4 tracks that run to the spines."""
-    nets = ["OUT", "R1", "R2", "M1", "X1", "M2", "Y1"]
+    nets = ["OUT", "R1", "R2", "M1", "M2"]
     tracks, far = channel(nets, y + 1.0)
     cap_y = snap(far + 4.5)
     x = ROW_X
