@@ -540,8 +540,8 @@ def floorplan():
          + [single(n) for n in ("XMS1", "XMS3", "XMS6", "XMN5", "XMN6", "XMC1", "XMR", "XMRF", "XMRE", "XMI1", "XMI3")],
          ["X1", "TN", "X2", "VDD", "VSS", "BN1", "RB", "RF", "RS", "ENB", "RANGEB", "M1", "M2", "Y1"],
          ["INP", "VSS", "TN", "INN", "REF", "BN1", "ENB", "EN", "RANGE", "RANGEB"]),
-        # bottom mirror
-        ("n", array([("XM11", "XM12")]) + [single(n) for n in ("XM29", "XMCN", "XMD8", "XMD6")],
+        # bottom mirror, with D's clamp XMD8 at the row's left end, so that D's strip track stops short of the array
+        ("n", [single("XMD8")] + array([("XM11", "XM12")]) + [single(n) for n in ("XM29", "XMCN", "XMD6")],
          ["Y1", "VSS", "Y2", "N2", "BN2", "D"], ["D", "-", "VSS", "N2", "BN2", "ENB"]),
         # class-AB control, output NMOS and bottom cascodes, under their PMOS halves
         ("n", [single(n) for n in ("XM27", "XM28", "XM30", "XMD7", "XMD9", "XM20", "XM22", "XMNO", "XMD2")]
