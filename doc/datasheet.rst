@@ -200,9 +200,10 @@ VGS at 3.3 V at 27 C for hv NMOS of L 0.6 um or more and hv PMOS of L 0.5 um or 
 Layout
 ------
 
-The amplifier core is drawn (``doc/layout.rst``): 39,143 um^2, DRC of the kit's main and maximal
-decks clean, LVS matched (``signoff run signoff/leaf_amp.toml``). The bias, clock generator, switch
-and hold capacitor are not drawn yet.
+The amplifier core is drawn (``doc/layout.rst``), at the second iteration's sizes: 42,387 um^2,
+DRC of the kit's main and maximal decks clean, LVS matched (``signoff run signoff/leaf_amp.toml``
+on commit 21ee316; the picture is from ``make layout-png`` on the same commit). The bias, clock
+generator, switch and hold capacitor are not drawn yet.
 
 .. image:: leaf_amp_layout.png
    :width: 50%

@@ -324,6 +324,21 @@ Hold-node tracks beside the pairs' tails (open)
   that row to rest on the draw (11 of 300 below 62 dB). The shield goes in once sfdr_mismatch holds
   with margin (sfdr_mismatch met on one draw only).
 
+  The second iteration's core has the shield. With its smaller pairs, extraction gives 0.71 fF
+  from INP to TN and 0.80 fF to TP (``signoff extract signoff/leaf_amp.toml`` on commit 21ee316);
+  settle_slow and sfdr_mismatch were not run on it here.
+
+Finger widths compared as computed
+  The layout script refused the resized PMOS input row ("XMP1 does not fit the array of XMP3"):
+  76.8/12 and 25.6/4, both 6.4 um, differ in their last bits as floating-point numbers. Fix: finger
+  widths are rounded to 1 nm before the array compares them.
+
+Via pads beside a riser
+  Redrawn to the second iteration's sizes, the core failed the kit's M2.b (0.21 um Metal2 space or
+  notch) on D's track: a pin of the bottom mirror landed 0.49 um from D's riser, and the two via
+  pads, 0.29 um wide on the 0.2 um track, left a 0.2 um notch between them. Fix: where a pin's pad
+  lies that close to its riser's, the script draws one Metal2 pad over both.
+
 Model
 -----
 
