@@ -9,6 +9,8 @@ CROSSINGS := sf fs ff_hot_3v0 ss_cold_3v6 ss_cold_bcs ss_hot_bcs ff_cold_wcs ff_
 CROSSING_BENCHES := bias switch stability function
 DATASHEET_EXTRACTED := settle_fast settle_slow sfdr stability
 DATASHEET_SCHEMATIC := settle_fast settle_slow
+# cores for the runs outside CI that take many samples or corners (make offset300 JOBS=6)
+JOBS ?= 2
 
 .PHONY: setup main test pytest signoff tables rebuilt-tables switch bias crossings swsoa offset300 layout layout-png \
 	model-records datasheet-runs datasheet datasheet-table input-load noise
@@ -64,7 +66,7 @@ crossings: setup layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do \
 		echo "signoff sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $$corner"; \
-		$(SIGNOFF) sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $$corner -j 2 --out build/crossings/$$corner \
+		$(SIGNOFF) sim $(OUTSIDE) $(CROSSING_BENCHES) --corner $$corner -j $(JOBS) --out build/crossings/$$corner \
 			> build/crossings/$$corner.log 2>&1; \
 		cat build/crossings/$$corner.log; \
 	done
@@ -83,8 +85,8 @@ swsoa: setup
 # the offset bench on 300 mismatch samples, beside the 30 that CI runs
 offset300: setup layout
 	@mkdir -p build
-	$(SIGNOFF) sim $(CONFIG) offset -j 2 --out build/offset30 > build/offset30.log 2>&1; cat build/offset30.log
-	$(SIGNOFF) sim $(CONFIG) offset --samples 300 -j 2 --out build/offset300 > build/offset300.log 2>&1; \
+	$(SIGNOFF) sim $(CONFIG) offset -j $(JOBS) --out build/offset30 > build/offset30.log 2>&1; cat build/offset30.log
+	$(SIGNOFF) sim $(CONFIG) offset --samples 300 -j $(JOBS) --out build/offset300 > build/offset300.log 2>&1; \
 		cat build/offset300.log
 	$(PYTHON) -m leaf.mismatch --output doc/offset300.rst \
 		--run 30 build/offset30 build/offset30.log --run 300 build/offset300 build/offset300.log

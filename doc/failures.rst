@@ -387,6 +387,10 @@ Hold-node tracks beside the pairs' tails (open)
   that row to rest on the draw (11 of 300 below 62 dB). The shield goes in once sfdr_mismatch holds
   with margin (sfdr_mismatch met on one draw only).
 
+  The second iteration's core has the shield. With its smaller pairs, extraction gives 0.71 fF
+  from INP to TN and 0.80 fF to TP (``signoff extract signoff/leaf_amp.toml`` on commit 21ee316);
+  its settle_slow and sfdr_mismatch figures are in the README.
+
 Amplifier, second iteration
 ---------------------------
 
@@ -487,9 +491,6 @@ Bound on ugf_spread
   which the folding mesh drives the output gates directly, keeps the rails within 20 % with
   pm_fast and sfdr met. Closing it needs more headroom at the output gates, a change of the output
   stage's topology.
-  The second iteration's core has the shield. With its smaller pairs, extraction gives 0.71 fF
-  from INP to TN and 0.80 fF to TP (``signoff extract signoff/leaf_amp.toml`` on commit 21ee316);
-  settle_slow and sfdr_mismatch were not run on it here.
 
 Finger widths compared as computed
   The layout script refused the resized PMOS input row ("XMP1 does not fit the array of XMP3"):
