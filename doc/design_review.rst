@@ -212,3 +212,100 @@ ss_hot and ff_hot. "Extracted" is the CI run of ``make test`` with the drawn cor
      - minor
      - Removed.
      - ``git ls-files``.
+
+Review 3
+--------
+
+One reviewer read the plan's second iteration of the amplifier before the work (L1 to L5), and a
+review of the landed core, model and datasheet read a clean-clone CI run, the netlists, the
+stability table and the settle waveforms (M1 to M6). "Extracted" is ``signoff run
+signoff/leaf.toml`` on commit 7e97e60 (the second iteration drawn); "schematic" is ``signoff sim
+signoff/leaf.toml BENCH --schematic`` on the design's netlists (Design failures, Amplifier, second
+iteration).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - L1
+     - No class-AB floor gives a large output gain at 0.1 V from a rail: there the output device's
+       own gm/gds is at most about 15 in weak inversion and about 5 at an inversion coefficient
+       of 1.
+     - serious
+     - Tried as the plan asks: lower rail current (300 uA legs) and output devices twice as wide.
+       Both bring the rails within 9 to 26 %, but XMPO's gate then sits 0.5 to 0.6 V below VDD at
+       ff_hot, the folding cascodes go into triode, and pm_fast falls to 50 to 56 degrees. Not
+       taken; the output stage keeps its sizes.
+     - stability (schematic, variants 4 and 6 of the failure notes): ugf_spread 9.0 to 25.8 %
+       with pm_fast 49.6 to 56.1 degrees. Extracted design: ugf_spread 28.4 to 35.3 %, pending
+       with the note of its bound.
+   * - L2
+     - More current does not raise the output pole, so a faster loop cannot shrink the lag.
+     - serious
+     - The loop stays near its speed (Miller capacitors 0.47 pF for the pairs' 0.35 mS); the
+       kick is cut by shorter pairs and the shield.
+     - stability (extracted): pm_fast 60.5 to 72.9 degrees. Slow kick 4.2 to 5.8 mV against 10.2
+       to 15.3 mV before.
+   * - L3
+     - Degenerating the input devices alone opens a dip of 10 to 13 % at the hand-over.
+     - serious
+     - No degeneration: both pairs run nearer strong inversion (NMOS W/L 8, PMOS W/L 32), which
+       flattens the three-times steering without resistors.
+     - ``.dc`` sweep of the pairs' gm (schematic): gm sum -10.0 to +16.3 % of mid-supply over
+       the five corners, within 12 % at tt and ff_hot only; the peak sits in the PMOS region
+       (the PMOS pair, at W/L 32, is nearer weak inversion). Target missed at ss_cold, ss_hot and
+       ff_cold.
+   * - L4
+     - The slow range has no knob on its 1.7 V lag, so its kick falls only with the pairs'
+       charge.
+     - serious
+     - Pairs sized from the slow kick (PMOS L 0.8 um, NMOS 1.8 um); no slew boost was built, so
+       no new device group went to a reviewer.
+     - settle_slow (extracted): held error after every 2 V step 5.2 to 7.6 mV, under the 8 mV
+       target; settle_slow 0.015 to 0.047 mV, met at every corner.
+   * - L5
+     - The parked slow-range Miller pair loaded X1 and Y1 in the fast range.
+     - minor
+     - The range switches XMS1 to XMS4 sit between the capacitors and X1/Y1; the capacitors hang
+       on OUT and the idle middle nodes are parked at the rails.
+     - stability (extracted): pm_fast 60.5 degrees at ff_hot with 0.47 pF Miller capacitors.
+   * - M1
+     - A better layout (the VSS shield) held back for a row on one draw.
+     - serious
+     - The shield is in the core; INP's tracks are shorter (spine 153 um, was 204).
+     - Extraction: 0.71 fF from INP to TN and 0.80 fF to TP (9.2 and 7.8 fF before the shield).
+       sfdr_mismatch on its merits: see the README and signoff/pending.
+   * - M2
+     - The input load is not stated, and the 100 ohm benches hide it.
+     - serious
+     - Input load record (``make input-load``) and a datasheet table of the source impedance each
+       range needs.
+     - Input load record on the second iteration (doc/input_load.rst).
+   * - M3
+     - ``make main`` failed on a fresh clone (no GDS).
+     - serious
+     - ``make main`` builds the layout first, and .ci/run runs it on its clean clone.
+     - .ci/run on a clean clone (README, Results).
+   * - M4
+     - Droop read as settling over the long hold.
+     - serious
+     - The long hold's final value is carried back along the droop line fitted over its last
+       40 %, unless the two halves of that part disagree (a tail); the droop rate is a figure.
+     - tests/test_settle.py; settle_slow at ff_hot reads 0.047 mV extracted with
+       droop_mv_per_us 0.47.
+   * - M5
+     - The follower's noise is unexplained.
+     - minor
+     - Breakdown by device group from .noise (``make noise``).
+     - Noise record (doc/noise.rst) and the datasheet's noise table.
+   * - M6
+     - Documents that do not match the run.
+     - minor
+     - README, pending, layout, switch, crossings and offset records corrected against the runs
+       that they name; the datasheet's corners name their passives.
+     - Read against the extracted run named above.
