@@ -29,13 +29,23 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # signoff exits non-zero on SIGNOFF FAIL and SIGNOFF ERROR
+# The configurations run side by side, so that the drawn core's single-threaded DRC fills the cores
+# that the long transients of the other leave idle; each log is printed whole once it ends.
 signoff: rebuilt-tables layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		name=$$(basename $$config .toml); \
+		$(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & echo $$! > build/logs/$$name.pid; \
+	done; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		wait $$(cat build/logs/$$name.pid) || status=1; \
+		echo "signoff run $$config"; cat build/logs/$$name.log; \
+	done; \
+	exit $$status
 
 tables:
 	$(PYTHON) sizing/gmid.py
