@@ -80,7 +80,7 @@ crossings: setup layout
 			> build/crossings/$$corner.log 2>&1; \
 		cat build/crossings/$$corner.log; \
 	done
-	$(PYTHON) -m leaf.crossings --folder build/crossings --output doc/crossings.rst \
+	$(PYTHON) -m leaf.crossings --folder build/crossings --output doc/crossings.rst --commit $$(git rev-parse --short HEAD) \
 		--benches $(CROSSING_BENCHES) --corners $(CROSSINGS)
 
 # the models' safe-operating-area warnings over a whole run at ff_cold
@@ -98,7 +98,7 @@ offset300: setup layout
 	$(SIGNOFF) sim $(CONFIG) offset -j $(JOBS) --out build/offset30 > build/offset30.log 2>&1; cat build/offset30.log
 	$(SIGNOFF) sim $(CONFIG) offset --samples 300 -j $(JOBS) --out build/offset300 > build/offset300.log 2>&1; \
 		cat build/offset300.log
-	$(PYTHON) -m leaf.mismatch --output doc/offset300.rst \
+	$(PYTHON) -m leaf.mismatch --output doc/offset300.rst --commit $$(git rev-parse --short HEAD) \
 		--run 30 build/offset30 build/offset30.log --run 300 build/offset300 build/offset300.log
 
 # the load that VIN puts on its source: input capacitance in track and hold, and the held and fast

@@ -27,7 +27,7 @@ def config(tmp_path):
 
 def arguments(tmp_path, output, corners):
     return ["--folder", str(tmp_path), "--output", str(output), "--config", str(config(tmp_path)),
-            "--benches", "function", "stability", "--corners", *corners]
+            "--commit", "abc1234", "--benches", "function", "stability", "--corners", *corners]
 
 
 def test_rows_and_figures_by_bench(tmp_path):

@@ -67,10 +67,11 @@ def test_whole_record(tmp_path):
         "Not a sign-off. Schematic of leaf_bias, leaf_amp; runs in x\n")
     output = tmp_path / "offset.rst"
 
-    assert main(["--output", str(output), "--run", "2", str(tmp_path), str(log)]) == 0
+    assert main(["--output", str(output), "--commit", "abc1234", "--run", "2", str(tmp_path), str(log)]) == 0
     text = output.read_text()
     assert "   * - vos_max_mv (mV)\n     - 2\n     - 3.000\n     - 1.414\n     - -1.243\n     - 7.243\n     - 4.000\n     - 2" in text
     assert "- 2 samples, sfdr_mismatch: met, 66 dB (at least 62) at tt sample 2" in text
+    assert "made on commit abc1234" in text
 
     log.write_text(log.read_text().replace("row offset_low", "row other_row"))
-    assert main(["--output", str(output), "--run", "2", str(tmp_path), str(log)]) == 1
+    assert main(["--output", str(output), "--commit", "abc1234", "--run", "2", str(tmp_path), str(log)]) == 1
