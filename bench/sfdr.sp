@@ -2,8 +2,9 @@ LEAF SFDR, 2.8 Vpp coherent tone near 1 MHz at 10 MS/s
 .include ../ip/leaf.spice
 .include rig.spice
 
-* 13 cycles in 128 samples
-.param ftone={13/128*10meg}
+* cycles in 128 samples: 13 (1.015625 MHz) for the row; 63 (4.921875 MHz) outside CI
+.param cycles=13
+.param ftone={cycles/128*10meg}
 
 VCLK clkg 0 pulse({vdd} 0 55n 1n 1n 49n 100n)
 VEN eng 0 {vdd}

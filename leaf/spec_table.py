@@ -2,6 +2,9 @@
 
     python3 -m leaf.spec_table --values build/signoff/leaf/spec/values.csv --config signoff/leaf.toml \
         --run "..." --output doc/datasheet_rows.rst
+    python3 -m leaf.spec_table --worst sfdr --table doc/datasheet_rows.rst
+
+The second prints the corner where a row of that table has its least margin.
 
 The margin is how far the worst figure of a row lies inside its limit, in the row's unit; a
 negative margin is a miss.
@@ -170,16 +173,73 @@ def model_table(folder):
     return "\n".join(lines) + "\n"
 
 
+def read_table(path):
+    """{row: {corner: cell}} of a table that table() wrote, the corners' cells that are not empty."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise TableError(f"{path}: cannot read ({error.strerror})") from None
+    records, record = [], None
+    for line in lines:
+        if line.startswith("   * - "):
+            record = [line[len("   * - "):].strip()]
+            records.append(record)
+        elif line.startswith("     - ") or line.rstrip() == "     -":
+            if record is None:
+                raise TableError(f"{path}: a cell before the first row")
+            record.append(line[len("     - "):].strip())
+    header = ["Row", "Limit", *CORNERS, "Least margin", "Status"]
+    if not records or records[0] != header:
+        raise TableError(f"{path}: header {records[0] if records else 'nothing'}, expected {header}")
+    rows = {}
+    for record in records[1:]:
+        if len(record) != len(header):
+            raise TableError(f"{path}: row {record[0]} has {len(record)} cells, {len(header)} expected")
+        rows[record[0]] = {corner: text for corner, text in zip(CORNERS, record[2:2 + len(CORNERS)]) if text}
+    return rows
+
+
+def worst_corner(table_path, config, name):
+    """The corner where row NAME of a generated table lies least inside its limit."""
+    limits = {row["name"]: row for row in rows_of(config)}
+    if name not in limits:
+        raise TableError(f"{config}: no row {name}")
+    cells = read_table(table_path).get(name)
+    if not cells:
+        raise TableError(f"{table_path}: no figure of row {name} at any corner")
+    values = {}
+    for corner, text in cells.items():
+        try:
+            values[corner] = float(text)
+        except ValueError:
+            raise TableError(f"{table_path}: row {name} at {corner}: '{text}' is not a number") from None
+    return min(values, key=lambda corner: margin(limits[name], values[corner]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m leaf.spec_table", description=__doc__.splitlines()[0])
-    parser.add_argument("--values", required=True, help="spec/values.csv of a signoff run")
+    parser.add_argument("--values", help="spec/values.csv of a signoff run")
     parser.add_argument("--config", default="signoff/leaf.toml")
     parser.add_argument("--pending", default="signoff/pending")
-    parser.add_argument("--run", required=True, help="the run that made the values, for the file's header")
-    parser.add_argument("--output", required=True)
+    parser.add_argument("--run", help="the run that made the values, for the file's header")
+    parser.add_argument("--output")
     parser.add_argument("--model-runs", help="the model bench's run folders (spec/model); with --model-output")
     parser.add_argument("--model-output")
+    parser.add_argument("--worst", metavar="ROW", help="print the corner of ROW's least margin in --table")
+    parser.add_argument("--table", help="a table that this script wrote, for --worst")
     args = parser.parse_args(argv)
+    if args.worst:
+        if not args.table:
+            parser.error("--worst needs --table")
+        try:
+            print(worst_corner(args.table, args.config, args.worst))
+        except TableError as error:
+            print(f"leaf.spec_table: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if not (args.values and args.run and args.output):
+        parser.error("--values, --run and --output are needed to write a table")
     if bool(args.model_runs) != bool(args.model_output):
         parser.error("--model-runs and --model-output go together")
     try:
