@@ -89,17 +89,32 @@ offset300: setup
 	$(PYTHON) -m leaf.mismatch --output doc/offset300.rst \
 		--run 30 build/offset30 build/offset30.log --run 300 build/offset300 build/offset300.log
 
-# long records with the real-number model at tt: its figures from the model bench, one point of each
-# curve against the sfdr bench and its slow-range twin
+# long records with the real-number model at tt: its figures from the model bench, and points of its
+# curves against the sfdr bench at its two tones (13 and 63 cycles in 128 samples) at tt and at the
+# corner of the sfdr row's least margin in the datasheet's table, and against its slow-range twin at tt
+HIGH_TONE := 63
 model-records: setup layout
 	@mkdir -p build/records
-	$(SIGNOFF) sim $(CONFIG) model sfdr --corner tt -j 2 --out build/records/tt > build/records/tt.log 2>&1; \
-		cat build/records/tt.log
+	@worst=$$($(PYTHON) -m leaf.spec_table --worst sfdr --table doc/datasheet_rows.rst) || exit 1; \
+	corners=tt; [ "$$worst" = tt ] || corners=tt,$$worst; \
+	echo "signoff sim $(CONFIG) model sfdr --corner $$corners"; \
+	$(SIGNOFF) sim $(CONFIG) model sfdr --corner $$corners -j 2 --out build/records/tones \
+		> build/records/tones.log 2>&1; cat build/records/tones.log; \
+	echo "signoff sim $(CONFIG) sfdr --corner $$corners --at cycles=$(HIGH_TONE)"; \
+	$(SIGNOFF) sim $(CONFIG) sfdr --corner $$corners --at cycles=$(HIGH_TONE) -j 2 --out build/records/high \
+		> build/records/high.log 2>&1; cat build/records/high.log; \
+	echo "signoff sim $(OUTSIDE) sfdr_slow --corner tt"; \
 	$(SIGNOFF) sim $(OUTSIDE) sfdr_slow --corner tt -j 1 --out build/records/sfdr_slow \
-		> build/records/sfdr_slow.log 2>&1; cat build/records/sfdr_slow.log
-	$(PYTHON) -m leaf.records --model-run build/records/tt/spec/model/tt --fast-tone build/records/tt/spec/sfdr/tt \
-		--slow-tone build/records/sfdr_slow/spec/sfdr_slow/tt --folder build/records --output doc/model_records.rst \
-		--command "make model-records"
+		> build/records/sfdr_slow.log 2>&1; cat build/records/sfdr_slow.log; \
+	checks=""; for corner in $$(echo $$corners | tr , ' '); do \
+		model=build/records/tones/spec/model/$$corner; \
+		checks="$$checks --check fast build/records/tones/spec/sfdr/$$corner $$model"; \
+		checks="$$checks --check fast build/records/high/spec/sfdr/$${corner}_cycles_$(HIGH_TONE).0 $$model"; \
+	done; \
+	$(PYTHON) -m leaf.records --model-run build/records/tones/spec/model/tt $$checks \
+		--check slow build/records/sfdr_slow/spec/sfdr_slow/tt build/records/tones/spec/model/tt \
+		--folder build/records --output doc/model_records.rst --jobs 2 \
+		--command "make model-records" --commit "$$(git describe --always --dirty)"
 
 # the runs that the datasheet's plots are drawn from, at tt: the drawn core from its extracted netlist,
 # and the settling benches again on the schematic

@@ -315,11 +315,23 @@ def offset_hist(args, limits):
     return fig
 
 
+def records_run(args):
+    """The command and commit of the model's records, from the line that leaf.records wrote."""
+    path = args.records / "run.txt"
+    try:
+        lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
+    except OSError:
+        raise RunError(f"{path}: no such file") from None
+    if len(lines) != 1 or " at commit " not in lines[0]:
+        raise RunError(f"{path}: not one line naming the command and its commit")
+    return lines[0]
+
+
 def held_error(args, limits):
     model = read_table(args.records / "held_error.csv", ["vin_v", "held_error_mv"])
     check = read_table(args.records / "held_error_check.csv", ["vin_v", "model_mv", "transistor_mv"])
     fig, axes = figure("Held error against the input, fast range",
-                       "model's record (line); check points of the model and of transistor runs (markers)")
+                       f"model's record (line), check points (markers); {records_run(args)}")
     axes.plot(model["vin_v"], model["held_error_mv"], linewidth=1, label="model, 1 mV steps")
     axes.plot(check["vin_v"], check["model_mv"], "o", markerfacecolor="none", label="model, check points")
     axes.plot(check["vin_v"], check["transistor_mv"], "x", color="black", label="transistor runs")
@@ -329,30 +341,45 @@ def held_error(args, limits):
     return fig
 
 
+MARKERS = {CORNER: ("x", "o")}  # transistor run, model on the same samples; other corners below
+OTHER_MARKERS = [("^", "s"), ("v", "D")]
+
+
 def sfdr_freq(args, limits):
     columns = ["range", "freq_hz", "sfdr_db"]
     model = read_table(args.records / "sfdr_freq.csv", columns, text=["range"])
-    check = read_table(args.records / "sfdr_check.csv", ["range", "freq_hz", "model_db", "transistor_db"],
-                       text=["range"])
+    check = read_table(args.records / "sfdr_check.csv", ["corner", "range", "freq_hz", "model_db", "transistor_db"],
+                       text=["corner", "range"])
     for name, table in (("sfdr_freq.csv", model), ("sfdr_check.csv", check)):
         unknown = sorted(set(table["range"]) - {"fast", "slow"})
         if unknown:
             raise RunError(f"{args.records / name}: range {unknown[0]}, expected fast or slow")
+    corners = sorted(set(check["corner"]), key=lambda corner: (corner != CORNER, corner))
+    if len(corners) > 1 + len(OTHER_MARKERS):
+        raise RunError(f"{args.records / 'sfdr_check.csv'}: checks at {len(corners)} corners, at most"
+                       f" {1 + len(OTHER_MARKERS)} drawn")
+    markers = dict(MARKERS)
+    markers.update(zip([corner for corner in corners if corner != CORNER], OTHER_MARKERS))
     limit = bound(limits, "sfdr", "min")
     fig, axes = figure("SFDR of the held output against the tone frequency, 2.8 Vpp",
-                       "model, 4096 samples, noise estimate from .noise (lines); check points (markers)")
+                       f"model at {CORNER}, 4096 samples, noise from .noise (lines), check points (markers);"
+                       f" {records_run(args)}")
     for name in ("fast", "slow"):
         rows = np.array(model["range"]) == name
         line, = axes.semilogx(model["freq_hz"][rows] / MHZ, model["sfdr_db"][rows], linewidth=1, label=f"{name}, model")
-        rows = np.array(check["range"]) == name
-        axes.semilogx(check["freq_hz"][rows] / MHZ, check["transistor_db"][rows], "x", color=line.get_color(),
-                      label=f"{name}, transistor runs")
-        axes.semilogx(check["freq_hz"][rows] / MHZ, check["model_db"][rows], "o", markerfacecolor="none",
-                      color=line.get_color(), label=f"{name}, model on the same 128 samples")
+        for corner in corners:
+            rows = (np.array(check["range"]) == name) & (np.array(check["corner"]) == corner)
+            if not np.any(rows):
+                continue
+            transistor, same = markers[corner]
+            axes.semilogx(check["freq_hz"][rows] / MHZ, check["transistor_db"][rows], transistor,
+                          color=line.get_color(), label=f"{name}, transistor runs, {corner}")
+            axes.semilogx(check["freq_hz"][rows] / MHZ, check["model_db"][rows], same, markerfacecolor="none",
+                          color=line.get_color(), label=f"{name}, model on the same 128 samples, {corner}")
     axes.axhline(limit, color="tab:red", linestyle="--", linewidth=1, label=f"{limit:g} dB")
     axes.set_xlabel("tone frequency (MHz)")
     axes.set_ylabel("SFDR (dB)")
-    axes.legend(fontsize=7, loc="best")
+    axes.legend(fontsize=6, loc="lower left")
     return fig
 
 

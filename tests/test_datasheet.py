@@ -54,14 +54,28 @@ def test_garbled_csv_fails(tmp_path, capsys, name, message):
     assert not (tmp_path / f"{name}.png").exists()
 
 
+@pytest.mark.parametrize("name", ["held_error", "sfdr_freq"])
+def test_records_without_their_run_fail(tmp_path, capsys, name):
+    records = tmp_path / "records"
+    shutil.copytree(CASES / "records", records)
+    (records / "run.txt").write_text("make model-records\n")
+    assert draw(tmp_path, name, records=records) == 1
+    assert "run.txt: not one line naming the command and its commit" in capsys.readouterr().err
+    (records / "run.txt").unlink()
+    assert draw(tmp_path, name, records=records) == 1
+    assert "run.txt: no such file" in capsys.readouterr().err
+    assert not (tmp_path / f"{name}.png").exists()
+
+
 def test_table_checks(tmp_path):
-    table = read_table(CASES / "records" / "sfdr_check.csv", ["range", "freq_hz", "model_db", "transistor_db"],
-                       text=["range"])
-    assert table["range"] == ["fast", "slow"]
-    assert list(table["transistor_db"]) == [77.9, 80.6]
+    columns = ["corner", "range", "freq_hz", "model_db", "transistor_db"]
+    table = read_table(CASES / "records" / "sfdr_check.csv", columns, text=["corner", "range"])
+    assert table["corner"] == ["tt", "tt", "ss_hot", "ss_hot", "tt"]
+    assert table["range"] == ["fast", "fast", "fast", "fast", "slow"]
+    assert list(table["transistor_db"]) == [77.9, 58.2, 73.1, 55.0, 80.6]
 
     with pytest.raises(RunError, match="header"):
-        read_table(CASES / "records" / "sfdr_check.csv", ["range", "freq_hz", "transistor_db", "model_db"])
+        read_table(CASES / "records" / "sfdr_check.csv", ["range", "freq_hz", "model_db", "transistor_db"])
     short = tmp_path / "short.csv"
     short.write_text("vin_v,held_error_mv\n0.1,0.5\n0.2\n")
     with pytest.raises(RunError, match="row 3 has 1 fields, 2 expected"):
