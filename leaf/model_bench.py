@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from leaf.model_figures import agreement, kick_table, lags, level_table, pedestal_table, read_model_samples
+from leaf.model_figures import agreement, kick_table, kicks, level_table, pedestal_table, read_model_samples
 from leaf.runs import FIGURE
 from leaf.sampling import find_samples
 from leaf.wave import WaveError, read_wave
@@ -37,6 +37,23 @@ WARMUP = 2
 RAMP_LEVELS = 32
 SOURCE_OHM = 100.0  # the benches' generator impedance (rig.spice's RGEN)
 MODEL_STEP = 20e-12  # the model's time step, s
+
+# THE KICK'S RAMPS
+# At each level, the input ramps into the sampling edge and on until the next rising CLK edge, as a
+# tone does: up and down at a slow and a fast slope, and a still sample (a new level 5 ns after the
+# rising edge, as the held-sample ramp) between them. Levels closer together about REF at
+# mid-supply, where the input pairs hand over.
+KICK = {
+    # period, first falling CLK edge, CLK low, (slope V/s, ramp time s) slow and fast
+    "fast": (100e-9, 55.5e-9, 50e-9, [(8e6, 30e-9), (40e6, 20e-9)]),
+    "slow": (1e-6, 505.5e-9, 500e-9, [(1e6, 240e-9), (5e6, 160e-9)]),
+}
+KICK_OFFSETS = {  # from mid-supply, V; and the ends of the range, 0.3 V inside the supplies
+    "fast": [0.0, 0.15, 0.3, 0.45, 0.75, 1.05],
+    "slow": [0.0, 0.3, 0.75],
+}
+KICK_END = 0.3  # V from either supply
+STILL = 1  # index of the still sample in each level's five: slow up, still, slow down, fast up, fast down
 
 NGSPICE_ERROR = re.compile(r"^\s*error\b|simulation\(s\) aborted|timestep too small|no such vector", re.I)
 
@@ -61,11 +78,67 @@ def staircase(levels):
     return points, stop
 
 
-def write_stimulus(path, points, stop):
-    """The model testbench's stimulus file for a fast-range staircase."""
-    lines = [f"clock {FIRST_FALL:.6e} {LOW:.6e} {PERIOD:.6e}", "range 1", f"stop {stop:.6e}"]
+def write_stimulus(path, points, stop, speed="fast"):
+    """The model testbench's stimulus file for a piecewise-linear source in either range."""
+    period, first, low = (PERIOD, FIRST_FALL, LOW) if speed == "fast" else KICK["slow"][:3]
+    lines = [f"clock {first:.6e} {low:.6e} {period:.6e}", f"range {int(speed == 'fast')}", f"stop {stop:.6e}"]
     lines += [f"pwl {t:.6e} {v:.6f}" for t, v in points]
     path.write_text("\n".join(lines) + "\n")
+
+
+def kick_levels(vdd, speed):
+    middle = vdd / 2
+    levels = {round(KICK_END, 4), round(vdd - KICK_END, 4)}
+    for offset in KICK_OFFSETS[speed]:
+        for level in (middle - offset, middle + offset):
+            if KICK_END <= level <= vdd - KICK_END:
+                levels.add(round(level, 4))
+    return sorted(levels)
+
+
+def kick_ramps(vdd, speed):
+    """Corners of the kick's source and its stop time, and the level of each sample after the
+    two warm-up samples. A ramp's slope is cut where its start would leave 0.1 V to VDD-0.1 V, and
+    it goes on after the edge to 0.05 V inside the supplies at most."""
+    period, first, low, slopes = KICK[speed]
+    (slow, slow_ramp), (fast, fast_ramp) = slopes
+    samples = []  # (level, slope, ramp time); slope 0 is the still sample
+    for level in kick_levels(vdd, speed):
+        samples += [(level, slow, slow_ramp), (level, 0.0, 0.0), (level, -slow, slow_ramp),
+                    (level, fast, fast_ramp), (level, -fast, fast_ramp)]
+    points = []
+
+    def add(time, value):
+        points.append((max(time, points[-1][0] + 1e-12) if points else time, value))
+
+    def start_of(level, slope, ramp):
+        room = (level - 0.1) if slope > 0 else (vdd - 0.1 - level)
+        slope = np.sign(slope) * min(abs(slope), room / ramp) if slope else 0.0
+        return level - slope * ramp, slope
+
+    add(0.0, start_of(*samples[0])[0])
+    for index, (level, slope, ramp) in enumerate(samples):
+        edge = first + (index + WARMUP) * period
+        start, slope = start_of(level, slope, ramp)
+        add(edge - low + 5e-9, points[-1][1])  # a new start 5 ns after the rising edge
+        add(edge - low + 6e-9, start)
+        if slope:
+            add(edge - ramp, start)
+            end = min(max(level + slope * (period - low - 1e-9), 0.05), vdd - 0.05)
+            add(edge + (end - level) / slope, end)
+    stop = first + (len(samples) + WARMUP - 1) * period + low + 10e-9
+    return points, stop, np.array([level for level, _, _ in samples])
+
+
+def write_kick(folder, vdd, speed):
+    points, stop, levels = kick_ramps(vdd, speed)
+    pwl = " ".join(f"{t:.6e} {v:.6f}" for t, v in points)
+    (folder / f"kick_{speed}_source.spice").write_text(
+        f"* ramps written by the model bench, the model's kick_{speed}_stimulus.txt has the same corners\n"
+        f"VGEN gen 0 pwl({pwl})\n.csparam stop={stop:.6e}\n"
+    )
+    write_stimulus(folder / f"kick_{speed}_stimulus.txt", points, stop, speed)
+    return levels
 
 
 def write_ramp(folder, vdd):
@@ -151,26 +224,41 @@ def characterise(folder, header, netlist):
     figures, _ = ngspice("wake", folder, header, netlist)
     scalars.update(need(figures, ["tau_wake_s"], "wake"))
 
-    ngspice("kick", folder, header, netlist)
-    for speed in ("fast", "slow"):
-        wave = read_wave(folder / f"kick_{speed}.txt")
-        hold = wave.column("v(xdut.hold)")
-        samples = find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), hold)
-        lag = lags(samples, wave.time, hold, wave.column("v(vout)"))
-        tables[f"kick_{speed}_v"] = kick_table(samples, lag)
-
     # kT/C: the hold node's capacitance is what its track noise says
     boltzmann = 1.380649e-23
     kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     scalars["c_hold_f"] = boltzmann * kelvin / scalars["noise_hold_v"] ** 2
+
+    # KICK: the transistors against the model without one, on the same ramps
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    write_parameters(folder / "leaf_params_no_kick.txt", vdd, scalars,
+                     {**tables, **{f"kick_{speed}_v": ([vdd / 2, vdd / 2], [-1.0, 1.0], [0.0, 0.0]) for speed in KICK}})
+    for speed in KICK:
+        levels = write_kick(folder, vdd, speed)
+        ngspice(f"kick_{speed}", folder, header, netlist)
+        wave = read_wave(folder / f"kick_{speed}.txt")
+        samples = find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), wave.column("v(vout)"))
+        run_model(folder, folder / "leaf_params_no_kick.txt", folder / f"kick_{speed}_stimulus.txt",
+                  folder / f"model_kick_{speed}.txt")
+        edges, inputs, held, lag = read_model_samples(folder / f"model_kick_{speed}.txt")
+        agreement(samples, edges, inputs, held)  # the same samples, edges and inputs
+        if not np.allclose(inputs[WARMUP:], levels, atol=1e-4):
+            raise BenchError(f"kick_{speed}: the model's inputs at the edges are not the ramps' levels")
+        measured, model = samples.take(slice(WARMUP, None)), held[WARMUP:]
+        found = kicks(levels, measured.held, model, levels[STILL::5], measured.held[STILL::5] - model[STILL::5])
+        moving = np.ones(len(levels), dtype=bool)
+        moving[STILL::5] = False
+        tables[f"kick_{speed}_v"] = kick_table(levels[moving], lag[WARMUP:][moving], found[moving])
     return scalars, tables
 
 
 def write_parameters(path, vdd, scalars, tables):
+    """The model's figures: a line for each scalar, and for each table a line for each of its rows
+    (level and value, or the kick's level, lag and value)."""
     lines = [f"vdd_v {vdd:.6g}"]
     lines += [f"{name} {value:.9e}" for name, value in scalars.items()]
-    for name, (levels, values) in tables.items():
-        lines += [f"{name} {level:.9e} {value:.9e}" for level, value in zip(levels, values)]
+    for name, columns in tables.items():
+        lines += [" ".join([name] + [f"{value:.9e}" for value in row]) for row in zip(*columns)]
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -220,7 +308,7 @@ def main(argv=None):
         wave = read_wave(folder / "ramp.txt")
         samples = find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), wave.column("v(vout)"))
         model_seconds = run_model(folder, parameters, folder / "stimulus.txt", folder / "model_ramp.txt")
-        edges, inputs, held = read_model_samples(folder / "model_ramp.txt")
+        edges, inputs, held, _ = read_model_samples(folder / "model_ramp.txt")
         result = agreement(samples, edges, inputs, held)
     except (BenchError, WaveError, OSError, ValueError) as error:
         print(f"leaf.model_bench: {error}", file=sys.stderr)

@@ -4,10 +4,11 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from leaf.settle import steps
 from leaf.wave import WaveError
 
 EDGE_TOLERANCE = 1e-9  # s, model and transistor sampling edges must coincide within this
+LEVEL_TOLERANCE = 1e-3  # V, kick samples closer than this are at one level
+MIN_LAG = 1e-4  # V, a kick sample has at least this lag
 
 
 def level_table(levels, values, name):
@@ -36,32 +37,43 @@ def pedestal_table(samples):
     return level_table(levels, [last[level] for level in levels], "pedestal")
 
 
-def lags(samples, time, hold, output):
-    """Hold node minus output at each sampling edge: how far the follower is behind."""
-    return np.interp(samples.edge, time, hold) - np.interp(samples.edge, time, output)
+def kicks(inputs, transistor, model, static_levels, static_differences):
+    """The kick of each sample: the transistors' held value minus that of the model without a kick
+    on the same stimulus, less the two's difference on still input (the held-sample ramp) at the level."""
+    inputs, transistor, model = (np.asarray(a, dtype=float) for a in (inputs, transistor, model))
+    if not len(inputs) == len(transistor) == len(model):
+        raise WaveError(f"{len(inputs)} inputs, {len(transistor)} transistor and {len(model)} model samples")
+    static_levels, static_differences = level_table(static_levels, static_differences, "still input")
+    if np.any(inputs < static_levels[0]) or np.any(inputs > static_levels[-1]):
+        raise WaveError(f"kick levels reach beyond the still input's {static_levels[0]:.3f} to {static_levels[-1]:.3f} V")
+    return transistor - model - np.interp(inputs, static_levels, static_differences)
 
 
-def kick_table(samples, lag):
-    """Kick of each step (held error after the step minus the static one at its level) against
-    the follower's lag at the step's sampling edge.
-
-    The kick is not one function of the lag alone (it also depends on which input pair carries
-    the levels), so each sign gets its least-squares line through zero, drawn from the largest lag
-    of that sign to no lag: a table of three points, rising in lag."""
-    found = steps(samples, np.zeros(len(samples)))
-    edges = list(samples.edge)
-    step_lags = np.array([lag[edges.index(step.edge)] for step in found])
-    kicks = np.array([step.kick for step in found])
-    ends = []
-    for side in (step_lags < 0, step_lags > 0):
-        if not np.any(side):
-            raise WaveError("the steps need lags of both signs, up and down")
-        x, y = step_lags[side], kicks[side]
-        slope = np.sum(x * y) / np.sum(x * x)
-        end = x[np.argmax(np.abs(x))]
-        ends.append((end, slope * end))
-    (low, at_low), (high, at_high) = ends
-    return level_table([low, 0.0, high], [at_low, 0.0, at_high], "kick")
+def kick_table(levels, lags, values, tolerance=LEVEL_TOLERANCE):
+    """The model's kick table: at each level (samples within tolerance are one level), the kicks
+    against the lags, rising in the lag, with no kick at no lag. Rows: level, lag, kick."""
+    levels, lags, values = (np.asarray(a, dtype=float) for a in (levels, lags, values))
+    if not len(levels) == len(lags) == len(values) or not len(levels):
+        raise WaveError(f"{len(levels)} levels, {len(lags)} lags and {len(values)} kicks")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(lags)) and np.all(np.isfinite(values))):
+        raise WaveError("a level, lag or kick is not a number")
+    if np.any(np.abs(lags) < MIN_LAG):
+        raise WaveError(f"a sample at {levels[np.argmin(np.abs(lags))]:.3f} V has no lag")
+    rows = []
+    order = np.argsort(levels, kind="stable")
+    groups = np.split(order, np.nonzero(np.diff(levels[order]) > tolerance)[0] + 1)
+    for group in groups:
+        level = float(np.mean(levels[group]))
+        if np.ptp(levels[group]) > tolerance:
+            raise WaveError(f"the samples near {level:.3f} V spread over {np.ptp(levels[group]) * 1e3:.1f} mV")
+        if not (np.any(lags[group] < 0) and np.any(lags[group] > 0)):
+            raise WaveError(f"the level {level:.3f} V needs lags of both signs")
+        points = sorted(zip(lags[group], values[group])) + [(0.0, 0.0)]
+        points.sort()
+        if any(b[0] - a[0] <= 0 for a, b in zip(points, points[1:])):
+            raise WaveError(f"two samples at {level:.3f} V have the same lag")
+        rows += [(level, lag, value) for lag, value in points]
+    return tuple(np.array(column) for column in zip(*rows))
 
 
 @dataclass
@@ -102,7 +114,7 @@ def agreement(samples, model_edges, model_inputs, model_held):
 
 
 def read_model_samples(path):
-    """The model testbench's output: edge_s input_v held_v, one line per sample."""
+    """The model testbench's output: edge_s input_v held_v lag_v, one line per sample."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -113,14 +125,14 @@ def read_model_samples(path):
         if not fields:
             continue
         try:
-            if len(fields) != 3:
+            if len(fields) != 4:
                 raise ValueError
             rows.append([float(field) for field in fields])
         except ValueError:
-            raise WaveError(f"{path}: line {number} is not three numbers") from None
+            raise WaveError(f"{path}: line {number} is not four numbers") from None
     if not rows:
         raise WaveError(f"{path}: no samples")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: a value is not a number")
-    return data[:, 0], data[:, 1], data[:, 2]
+    return data[:, 0], data[:, 1], data[:, 2], data[:, 3]

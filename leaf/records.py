@@ -88,7 +88,7 @@ def model_run(folder, parameters, speed, write, noise=True):
 def tone_record(folder, parameters, vdd, speed, frequency_bin, amplitude):
     period, _ = RANGES[speed]
     frequency = frequency_bin / (SAMPLES * period)
-    edges, _, held = model_run(
+    edges, _, held, _ = model_run(
         folder, parameters, speed,
         lambda path: write_tone(path, speed, vdd / 2, amplitude / 2, frequency, WARMUP + SAMPLES),
     )
@@ -197,7 +197,7 @@ def check_tone(folder, model_folder, speed, run_folder):
         raise WaveError(f"{run_folder}: sfdr_db printed {figures['sfdr_db'][-1]:.3f}, the record gives {transistor:.3f}")
 
     parameters = Path(model_folder) / "leaf_params.txt"
-    edges, inputs, held = model_run(folder, parameters, speed,
+    edges, inputs, held, _ = model_run(folder, parameters, speed,
                                     lambda path: write_tone(path, speed, offset, amplitude, frequency, len(samples)),
                                     noise=False)
     agreement(samples, edges, inputs, held)  # the same number of samples, edges and inputs
@@ -215,7 +215,7 @@ def held_error(folder, parameters, vdd):
     noise estimate would bury the curve, and its rms is a figure of its own."""
     levels = np.round(np.arange(0.1, vdd - 0.1 + 0.5e-3, 1e-3), 6)
     levels = np.concatenate(([levels[0]] * 4, levels))
-    _, inputs, held = model_run(folder, parameters, "fast", lambda path: write_staircase(path, levels), noise=False)
+    _, inputs, held, _ = model_run(folder, parameters, "fast", lambda path: write_staircase(path, levels), noise=False)
     return inputs[4:], held[4:] - inputs[4:]
 
 

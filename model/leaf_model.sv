@@ -5,7 +5,7 @@
 // typed in here. Time in seconds, voltages in volts.
 //
 //   switch, track:   dVh/dt  = (VIN - Vh) / ((Rsource + Ron(Vh)) * Chold)
-//   switch, opens:   Vh     += pedestal(Vh) + kick(lag) + kT/C noise,   lag = Vh - Vout at the CLK edge
+//   switch, opens:   Vh     += pedestal(Vh) + kick(Vh, lag) + kT/C noise,   lag = Vh - Vout at the CLK edge
 //   follower:        e       = Vh + offset(Vh) - Vout
 //                    dX/dt   = wu * b * e,  limited to [-SRdown * b, +SRup * b]
 //                    dVout/dt = w2 * b * (X - Vout)
@@ -14,8 +14,9 @@
 // The loop's crossover wc and phase margin PM give the two poles of an integrator with a second
 // pole w2:  PM = 90 - atan(wc / w2), so  w2 = wc * tan(PM)  and  wu = wc * sqrt(1 + (wc / w2)^2).
 // offset(V) is the follower's static transfer from .dc (finite gain and offset together), so the
-// integrator has no DC error of its own. RANGE selects the slow-range figures, which the bench
-// measures with every bias current divided by 8.
+// integrator has no DC error of its own. kick(V, lag) is a table in the level and, at each level,
+// in the lag: straight lines between its points, and the end values beyond them. RANGE selects the
+// slow-range figures, which the bench measures with every bias current divided by 8.
 //
 // Noise is an estimate from .noise (ngspice has no periodic noise analysis): kT/C of the hold node
 // frozen at each sampling edge, and the follower's output noise redrawn at each edge, both from a
@@ -40,10 +41,14 @@ module leaf_model #(
   real vdd, clk_to_switch, c_hold, tau_wake, noise_hold;
   real ugf[2], pm[2], slew_up[2], slew_down[2], noise_amp[2];
 
-  // Tables: RON, PEDESTAL, OFFSET_FAST, OFFSET_SLOW, KICK_FAST, KICK_SLOW, each rising in x.
-  localparam int RON = 0, PEDESTAL = 1, OFFSET = 2, KICK = 4, TABLES = 6, POINTS = 128;
+  // Tables: RON, PEDESTAL, OFFSET_FAST, OFFSET_SLOW, each rising in x.
+  localparam int RON = 0, PEDESTAL = 1, OFFSET = 2, TABLES = 4, POINTS = 128;
   real table_x[TABLES][POINTS], table_y[TABLES][POINTS];
   int  table_n[TABLES];
+  // Kick of each range: levels rising, and at each level its lags rising, with the kick at each.
+  localparam int LEVELS = 32, LAGS = 8;
+  real kick_level[2][LEVELS], kick_lag[2][LEVELS][LAGS], kick_v[2][LEVELS][LAGS];
+  int  kick_levels[2], kick_lags[2][LEVELS];
 
   // STATE
   real vh;         // hold node
@@ -71,6 +76,25 @@ module leaf_model #(
     end
     return table_y[k][low] + (table_y[k][high] - table_y[k][low]) * (v - table_x[k][low])
            / (table_x[k][high] - table_x[k][low]);
+  endfunction
+
+  function automatic real kick_row(input int r, input int j, input real lag);  // one level, in the lag
+    int i, n = kick_lags[r][j];
+    if (lag <= kick_lag[r][j][0]) return kick_v[r][j][0];
+    if (lag >= kick_lag[r][j][n-1]) return kick_v[r][j][n-1];
+    for (i = 1; lag > kick_lag[r][j][i]; i++) ;
+    return kick_v[r][j][i-1] + (kick_v[r][j][i] - kick_v[r][j][i-1]) * (lag - kick_lag[r][j][i-1])
+           / (kick_lag[r][j][i] - kick_lag[r][j][i-1]);
+  endfunction
+
+  function automatic real kick(input int r, input real v, input real lag);  // between two levels' rows
+    int j, n = kick_levels[r];
+    real w;
+    if (v <= kick_level[r][0]) return kick_row(r, 0, lag);
+    if (v >= kick_level[r][n-1]) return kick_row(r, n - 1, lag);
+    for (j = 1; v > kick_level[r][j]; j++) ;
+    w = (v - kick_level[r][j-1]) / (kick_level[r][j] - kick_level[r][j-1]);
+    return (1 - w) * kick_row(r, j - 1, lag) + w * kick_row(r, j, lag);
   endfunction
 
   function automatic real clamp(input real v, input real low, input real high);
@@ -109,7 +133,7 @@ module leaf_model #(
     #(clk_to_switch * 1e9);
     if (phi) begin
       phi = 0;
-      vh = vh + lookup(PEDESTAL, vh) + lookup(KICK + (range ? FAST : SLOW), lag)
+      vh = vh + lookup(PEDESTAL, vh) + kick(range ? FAST : SLOW, vh, lag)
            + (noisy ? noise_hold * gauss() : 0.0);
     end
     noise = noisy ? noise_amp[range ? FAST : SLOW] * gauss() : 0.0;
@@ -124,21 +148,41 @@ module leaf_model #(
 
   // ---------------------------------------------------------------- figures
   task automatic load(input string path);
-    int f, n, k, r;
+    int f, n, k, r, j;
     string key;
-    real v, y, wc;
+    real v, y, z, wc;
     bit [31:0] seen;
     f = $fopen(path, "r");
     if (f == 0) $fatal(1, "leaf_model: cannot open %s", path);
     seen = 0;
     for (k = 0; k < TABLES; k++) table_n[k] = 0;
+    for (r = FAST; r <= SLOW; r++) kick_levels[r] = 0;
     while (!$feof(f)) begin
       n = $fscanf(f, "%s", key);
       k = key == "ron_ohm" ? RON : key == "pedestal_v" ? PEDESTAL :
-          key == "offset_fast_v" ? OFFSET + FAST : key == "offset_slow_v" ? OFFSET + SLOW :
-          key == "kick_fast_v" ? KICK + FAST : key == "kick_slow_v" ? KICK + SLOW : -1;
+          key == "offset_fast_v" ? OFFSET + FAST : key == "offset_slow_v" ? OFFSET + SLOW : -1;
+      r = key == "kick_fast_v" ? FAST : key == "kick_slow_v" ? SLOW : -1;
       if (n != 1) begin
         if (!$feof(f)) $fatal(1, "leaf_model: %s: unreadable line", path);
+      end
+      else if (r >= 0) begin
+        // kick row: level, lag, kick; a new level after the last one's lags
+        if ($fscanf(f, "%f %f %f\n", v, y, z) != 3) $fatal(1, "leaf_model: %s: %s needs level, lag and kick", path, key);
+        j = kick_levels[r] - 1;
+        if (j < 0 || v != kick_level[r][j]) begin
+          if (j >= 0 && v < kick_level[r][j]) $fatal(1, "leaf_model: %s: %s does not rise at level %g", path, key, v);
+          if (j == LEVELS - 1) $fatal(1, "leaf_model: %s: %s has over %0d levels", path, key, LEVELS);
+          j++;
+          kick_levels[r]++;
+          kick_level[r][j] = v;
+          kick_lags[r][j] = 0;
+        end
+        if (kick_lags[r][j] == LAGS) $fatal(1, "leaf_model: %s: %s has over %0d lags at %g", path, key, LAGS, v);
+        if (kick_lags[r][j] > 0 && y <= kick_lag[r][j][kick_lags[r][j]-1])
+          $fatal(1, "leaf_model: %s: %s does not rise in the lag at level %g", path, key, v);
+        kick_lag[r][j][kick_lags[r][j]] = y;
+        kick_v[r][j][kick_lags[r][j]] = z;
+        kick_lags[r][j]++;
       end
       else if (k >= 0) begin
         // table row: x, y
@@ -174,6 +218,12 @@ module leaf_model #(
     if (seen != 32'h7fff) $fatal(1, "leaf_model: %s: figures missing (mask %h)", path, seen);
     for (k = 0; k < TABLES; k++)
       if (table_n[k] < 2) $fatal(1, "leaf_model: %s: table %0d has %0d points, 2 needed", path, k, table_n[k]);
+    for (r = FAST; r <= SLOW; r++) begin
+      if (kick_levels[r] < 1) $fatal(1, "leaf_model: %s: no kick of range %0d", path, r);
+      for (j = 0; j < kick_levels[r]; j++)
+        if (kick_lags[r][j] < 2) $fatal(1, "leaf_model: %s: kick of range %0d has %0d lags at %g, 2 needed",
+                                        path, r, kick_lags[r][j], kick_level[r][j]);
+    end
     for (r = FAST; r <= SLOW; r++) begin
       if (!(ugf[r] > 0 && pm[r] > 0 && pm[r] < 90 && slew_up[r] > 0 && slew_down[r] > 0))
         $fatal(1, "leaf_model: %s: loop or slew figures out of range", path);

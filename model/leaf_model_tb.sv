@@ -1,7 +1,7 @@
 // Runs the LEAF model on a stimulus file and writes one line per sample:
-//   edge_s input_v held_v
+//   edge_s input_v held_v lag_v
 // as the transistor benches read them: the source voltage at the falling CLK edge, and VOUT at
-// the next rising edge. Stimulus file (+stim=FILE), one "name value..." a line:
+// the next rising edge; and the model's lag at the edge (hold node minus VOUT), which its kick reads. Stimulus file (+stim=FILE), one "name value..." a line:
 //   clock FALL_S LOW_S PERIOD_S   CLK starts high and first falls at FALL_S
 //   range 1|0                     RANGE pin
 //   stop STOP_S                   end of the run
@@ -119,5 +119,5 @@ module leaf_model_tb #(
     sampled = 1;
   end
 
-  always @(posedge clk) if (sampled) $fwrite(out, "%.12e %.9f %.9f\n", t_edge, input_at_edge, vout);
+  always @(posedge clk) if (sampled) $fwrite(out, "%.12e %.9f %.9f %.9f\n", t_edge, input_at_edge, vout, dut.lag);
 endmodule

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from leaf.model_figures import agreement, kick_table, lags, level_table, pedestal_table, read_model_samples
+from leaf.model_figures import agreement, kick_table, kicks, level_table, pedestal_table, read_model_samples
 from leaf.sampling import Samples
 from leaf.wave import WaveError
 
@@ -40,42 +40,57 @@ def test_pedestal_is_held_minus_input_and_keeps_the_last_warm_up_sample():
 
 # KICK
 
-def kick_record():
-    # steps 0 -> 1 (kick +1 mV), 1 -> 0 (-0.5 mV), 0 -> 2 (+2 mV), each followed by a still sample
-    inputs = [0.0, 0.0, 1.0, 1.0, 0.0, 0.0, 2.0, 2.0]
-    static = 0.3e-3
-    errors = [static, static, static + 1e-3, static, static - 0.5e-3, static, static + 2e-3, static]
-    lag = np.array([0.0, 0.0, 0.1, 0.0, -0.1, 0.0, 0.2, 0.0])
-    return samples(inputs, errors), lag
+def test_kicks_are_transistor_minus_model_less_their_still_difference():
+    levels = [0.5, 0.5, 1.5, 1.5]
+    model = np.array([0.5010, 0.4990, 1.5030, 1.4970])
+    # still input: the transistors 0.2 mV above the model at 0.5 V and 0.4 mV above at 1.5 V
+    transistor = model + np.array([0.2e-3 + 1e-3, 0.2e-3 - 2e-3, 0.4e-3 + 3e-3, 0.4e-3 - 4e-3])
+    found = kicks(levels, transistor, model, [0.5, 1.5], [0.2e-3, 0.4e-3])
+    assert np.allclose(found, [1e-3, -2e-3, 3e-3, -4e-3])
+    # the still difference is a straight line between its levels, in either order
+    found = kicks([1.0], [1.0 + 0.3e-3], [1.0], [1.5, 0.5], [0.4e-3, 0.2e-3])
+    assert np.allclose(found, [0.0])
 
 
-def test_kick_table_is_a_line_through_zero_for_each_sign():
-    record, lag = kick_record()
-    levels, values = kick_table(record, lag)
-    assert np.allclose(levels, [-0.1, 0.0, 0.2])
-    # up: slope 10 mV/V through (0.1, 1 mV) and (0.2, 2 mV); down: 5 mV/V
-    assert np.allclose(values, [-0.5e-3, 0.0, 2e-3])
+def test_kicks_refuse_unequal_records_or_levels_beyond_the_still_ones():
+    with pytest.raises(WaveError, match="2 inputs, 1 transistor"):
+        kicks([0.5, 1.5], [0.5], [0.5, 1.5], [0.5, 1.5], [0.0, 0.0])
+    with pytest.raises(WaveError, match="beyond"):
+        kicks([0.4], [0.4], [0.4], [0.5, 1.5], [0.0, 0.0])
+    with pytest.raises(WaveError, match="not a number"):
+        kicks([0.5], [0.5], [0.5], [0.5, 1.5], [0.0, np.nan])
 
 
-def test_kick_table_follows_the_sign_of_the_lag():
-    record, lag = kick_record()
-    levels, values = kick_table(record, -lag)
-    assert np.allclose(levels, [-0.2, 0.0, 0.1])
-    assert np.allclose(values, [2e-3, 0.0, -0.5e-3])
+def test_kick_table_rises_in_level_then_lag_with_no_kick_at_no_lag():
+    # two levels, samples in no order; a level's samples lie within a millivolt
+    levels = [1.5, 0.5, 0.5, 1.5005, 0.5, 1.5]
+    lags = [0.1, -0.02, 0.02, -0.1, 0.1, 0.02]
+    values = [-15e-3, 1e-3, -1e-3, 14e-3, -4e-3, -3e-3]
+    level, lag, value = kick_table(levels, lags, values)
+    assert np.allclose(level, [0.5] * 4 + [1.5] * 4, atol=1e-3)
+    assert np.allclose(lag, [-0.02, 0.0, 0.02, 0.1, -0.1, 0.0, 0.02, 0.1])
+    assert np.allclose(value, [1e-3, 0.0, -1e-3, -4e-3, 14e-3, 0.0, -3e-3, -15e-3])
 
 
-def test_kick_table_needs_both_signs():
-    record, lag = kick_record()
-    with pytest.raises(WaveError, match="both signs"):
-        kick_table(record, np.abs(lag))
+def test_kick_table_keeps_each_kick_with_its_lag_in_either_order():
+    for order in (1, -1):
+        level, lag, value = kick_table([1.0, 1.0][::order], [-0.05, 0.1][::order], [2e-3, -7e-3][::order])
+        assert list(lag) == [-0.05, 0.0, 0.1]
+        assert list(value) == [2e-3, 0.0, -7e-3]
 
 
-def test_lag_is_hold_minus_output_at_the_edge():
-    record = samples([1.0, 2.0], [0.0, 0.0], edges=[10e-9, 20e-9])
-    time = np.array([0.0, 30e-9])
-    hold = np.array([1.0, 1.0])
-    output = np.array([0.7, 1.0])  # 0.8 V at 10 ns, 0.9 V at 20 ns
-    assert np.allclose(lags(record, time, hold, output), [0.2, 0.1])
+@pytest.mark.parametrize("levels, lags, values, message", [
+    ([1.0, 1.0], [0.02, 0.1], [0.0, 0.0], "both signs"),
+    ([1.0, 1.0, 1.0], [-0.02, 0.1, 0.1], [0.0, 1e-3, 2e-3], "same lag"),
+    ([1.0, 1.0], [-0.02, 0.00001], [0.0, 0.0], "no lag"),
+    ([1.0, 1.0], [-0.02, 0.02], [0.0, np.nan], "not a number"),
+    ([1.0, 1.0], [-0.02], [0.0], "2 levels, 1 lags"),
+    ([], [], [], "0 levels"),
+    ([1.0, 1.0008, 1.0016, 1.0016], [-0.02, 0.02, -0.05, 0.05], [0.0] * 4, "spread"),
+])
+def test_kick_table_refuses_what_the_model_cannot_read(levels, lags, values, message):
+    with pytest.raises(WaveError, match=message):
+        kick_table(levels, lags, values)
 
 
 # AGREEMENT
@@ -103,23 +118,16 @@ def test_agreement_refuses_samples_that_do_not_line_up():
 
 def test_model_samples_are_read_and_garbled_or_missing_ones_fail(tmp_path):
     good = tmp_path / "good.txt"
-    good.write_text("5.55e-08 0.1 0.1013\n1.555e-07 0.2 0.2011\n")
-    edges, inputs, held = read_model_samples(good)
+    good.write_text("5.55e-08 0.1 0.1013 0.002\n1.555e-07 0.2 0.2011 -0.001\n")
+    edges, inputs, held, lag = read_model_samples(good)
     assert np.allclose(held, [0.1013, 0.2011])
+    assert np.allclose(lag, [0.002, -0.001])
+    good.write_text("5.55e-08 0.1 0.1013\n")
+    with pytest.raises(WaveError, match="line 1 is not four numbers"):
+        read_model_samples(good)
     with pytest.raises(WaveError, match="line 2"):
         read_model_samples(CASES / "model_garbled.txt")
     with pytest.raises(WaveError, match="cannot read"):
         read_model_samples(tmp_path / "absent.txt")
     with pytest.raises(WaveError, match="no samples"):
         read_model_samples(CASES / "empty.txt")
-
-
-def test_kick_table_takes_the_largest_lag_in_either_order():
-    # the +2 V step first this time
-    inputs = [0.0, 0.0, 2.0, 2.0, 0.0, 0.0, 1.0, 1.0]
-    static = 0.3e-3
-    errors = [static, static, static + 2e-3, static, static - 0.5e-3, static, static + 1e-3, static]
-    lag = np.array([0.0, 0.0, 0.2, 0.0, -0.1, 0.0, 0.1, 0.0])
-    levels, values = kick_table(samples(inputs, errors), lag)
-    assert np.allclose(levels, [-0.1, 0.0, 0.2])
-    assert np.allclose(values, [-0.5e-3, 0.0, 2e-3])
