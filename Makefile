@@ -95,7 +95,8 @@ offset300: setup
 HIGH_TONE := 63
 model-records: setup layout
 	@mkdir -p build/records
-	@worst=$$($(PYTHON) -m leaf.spec_table --worst sfdr --table doc/datasheet_rows.rst) || exit 1; \
+	@commit=$$(git describe --always --dirty); \
+	worst=$$($(PYTHON) -m leaf.spec_table --worst sfdr --table doc/datasheet_rows.rst) || exit 1; \
 	corners=tt; [ "$$worst" = tt ] || corners=tt,$$worst; \
 	echo "signoff sim $(CONFIG) model sfdr --corner $$corners"; \
 	$(SIGNOFF) sim $(CONFIG) model sfdr --corner $$corners -j 2 --out build/records/tones \
@@ -114,7 +115,7 @@ model-records: setup layout
 	$(PYTHON) -m leaf.records --model-run build/records/tones/spec/model/tt $$checks \
 		--check slow build/records/sfdr_slow/spec/sfdr_slow/tt build/records/tones/spec/model/tt \
 		--folder build/records --output doc/model_records.rst --jobs 2 \
-		--command "make model-records" --commit "$$(git describe --always --dirty)"
+		--command "make model-records" --commit "$$commit"
 
 # the runs that the datasheet's plots are drawn from, at tt: the drawn core from its extracted netlist,
 # and the settling benches again on the schematic

@@ -361,9 +361,8 @@ def sfdr_freq(args, limits):
     markers = dict(MARKERS)
     markers.update(zip([corner for corner in corners if corner != CORNER], OTHER_MARKERS))
     limit = bound(limits, "sfdr", "min")
-    fig, axes = figure("SFDR of the held output against the tone frequency, 2.8 Vpp",
-                       f"model at {CORNER}, 4096 samples, noise from .noise (lines), check points (markers);"
-                       f" {records_run(args)}")
+    fig, axes = figure("SFDR against the tone frequency, 2.8 Vpp; model: 4096 samples, noise from .noise",
+                       f"model at {CORNER} (lines), checks (markers); {records_run(args)}")
     for name in ("fast", "slow"):
         rows = np.array(model["range"]) == name
         line, = axes.semilogx(model["freq_hz"][rows] / MHZ, model["sfdr_db"][rows], linewidth=1, label=f"{name}, model")
