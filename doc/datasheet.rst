@@ -133,9 +133,13 @@ Spectrum
 ^^^^^^^^
 
 The sfdr bench's 128 held samples at tt, extracted core (``make datasheet-runs``), and SFDR against
-the input frequency from the model (``make model-records``; ``doc/model_records.rst``). The model
-reads the fast range some 6 dB cleaner than the transistors at the point checked, because it does
-not hold the whole of the hold-node kick (``doc/model.rst``).
+the input frequency from the model at tt (``make model-records`` at commit d8d686d;
+``doc/model_records.rst``). The markers are the sfdr bench at 1.02 and 4.92 MHz, at tt and at
+ss_hot, the sfdr row's worst corner, and its slow-range twin at tt, each beside the model on the
+same 128 samples with the figures of its corner: the model reads 0.3 to 0.4 dB above the
+transistors in the fast range and 0.8 dB below in the slow range. Above 1 MHz the fast range falls
+below the 62 dB limit, to 50.5 dB at 4.92 MHz at tt and 46.6 dB at ss_hot: the kick grows with the
+follower's lag, and so with the tone's slope.
 
 .. image:: sfdr_spectrum.png
 .. image:: sfdr_freq.png

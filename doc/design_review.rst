@@ -74,9 +74,10 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
      - function, settle_fast, settle_slow (held value against the input, 10 mV threshold). The
        larger input pairs raise the kick: in the slow range, where the amplifier has hardly
        moved 10 ns after the step, the held value lands 10 to 15 mV off (settle_slow, listed).
-       The model holds the kick as a table in the follower's lag, from the whole circuit's steps
-       at each corner (model bench, kick deck); the model row compares it with the transistors on
-       the held-sample ramp, and ``doc/model.rst`` gives what it leaves out.
+       The model holds the kick as a table in the level and the follower's lag, from the whole
+       circuit's ramps into the sampling edge at each corner (model bench, kick decks); the model
+       row compares it with the transistors on the held-sample ramp, and ``doc/model.rst`` gives
+       what it leaves out.
    * - R8
      - Full-swing gates see 3.6 V at the ff corners, above the 3.3 V rating.
      - minor

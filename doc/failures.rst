@@ -327,14 +327,19 @@ Hold-node tracks beside the pairs' tails (open)
 Model
 -----
 
-Kick table in the lag (open)
+Kick table in the lag
   The model's first kick table ran through every (lag, kick) point of the kick deck. In the fast
   range at tt the points do not rise with the lag: a +1 V step from 0.65 V kicks -3.6 mV at 60 mV
-  of lag, a +2 V step +4.9 mV at 131 mV. Cause: the kick depends on which input pair carries the
-  levels and on the amplifier's inner nodes, not on the output's lag alone. Fix: one least-squares
-  line through zero for each sign. What remains: on the sfdr bench's tone the model's held values
-  are up to 4.3 mV off the transistors' after falling steps in the pairs' hand-over region, and the
-  model reads the fast range about 6 dB cleaner (``doc/model.rst``).
+  of lag, a +2 V step +4.9 mV at 131 mV. A least-squares line through zero for each sign followed,
+  and the model still read the sfdr bench's tone 6.1 dB cleaner than the transistors at tt
+  (68.7 against 62.6 dB). Cause: on a tone the input moves through the sampling edge, and the
+  transistors' held value then departs from the model's by an amount in proportion to the lag
+  whose factor depends on the level: about -0.02 where one input pair works alone and -0.15 where
+  the pairs hand over about mid-supply, against a table fitted on steps 10 ns before the edge
+  with no level in it (+0.02). Fix: the kick is a table in the level and the lag, fitted at each
+  corner on ramps into the edge against the model without a kick (``doc/model.rst``); the model
+  then reads the tone within 0.5 dB of the transistors at 1.02 and 4.92 MHz, at tt and ss_hot
+  (``doc/model_records.rst``).
 
 Noise analysis after the loop's .ac
   In the follower and switch decks, .noise run after the .ac sweeps stopped with "Too many

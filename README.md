@@ -126,10 +126,12 @@ Records made outside CI, each by a make target that writes its file: `make cross
 `make offset300` (`doc/offset300.rst`, the offset bench on 300 mismatch samples: the offset
 rows hold, and sfdr_mismatch, a row on the 30 samples that CI runs, reads below 62 dB on 11 of
 the 300, worst 59.3 dB), and `make model-records` (`doc/model_records.rst`, the model's long
-records at tt: SFDR of 4096 samples at 2.8 Vpp from 72.7 dB at 0.2 MHz to 57.3 dB at 4.9 MHz in
-the fast range and 71.3 to 72.4 dB in the slow range; at the point checked, 1.016 MHz, the model
-reads 68.7 dB against the transistors' 62.6 dB, at 101.6 kHz 72.1 dB against 72.8 dB; held error
-in 1 mV steps at most 1.68 mV, 0.025 mV from the transistors at 1.6 V). Their
+records at tt: SFDR of 4096 samples at 2.8 Vpp from 71.6 dB at 0.2 MHz to 50.9 dB at 4.9 MHz in
+the fast range and 70.0 to 72.3 dB in the slow range; checked against the sfdr bench at 1.02 and
+4.92 MHz, at tt and at ss_hot, the sfdr row's worst corner, the model reads 0.3 to 0.4 dB above the
+transistors (63.1 against 62.6 dB at tt and 1.02 MHz, 50.9 against 50.5 dB at 4.92 MHz), and at
+101.6 kHz in the slow range 72.0 against 72.8 dB; held error in 1 mV steps at most 1.69 mV,
+0.072 mV from the transistors at 1.6 V). Their
 configuration, `signoff/outside/leaf_outside.toml`, sits outside the folder that `make test` reads.
 The switch bench's figures at every corner are in `doc/switch.rst`.
 
@@ -137,8 +139,8 @@ The switch bench's figures at every corner are in `doc/switch.rst`.
 
 `model/leaf_model.sv` is a real-number SystemVerilog model of LEAF, run under Icarus Verilog: the
 switch's on-resistance and pedestal as tables in VIN, the follower as an integrator with a second
-pole and slew limits, its static transfer as a table, the hold-node kick against the follower's
-lag, RANGE, EN with its wake-up, and noise as an estimate from .noise (`doc/model.rst`). The
+pole and slew limits, its static transfer as a table, the hold-node kick against the level and the
+follower's lag, RANGE, EN with its wake-up, and noise as an estimate from .noise (`doc/model.rst`). The
 command bench `model` (`python3 -m leaf.model_bench`) takes every figure of the model from
 transistor runs of the blocks at its corner, then runs the model and the whole circuit on the same
 held-sample ramp and prints agree_mv, the model row. `make model-records` runs the long records
@@ -169,8 +171,9 @@ from +1.35 to +39.7 mV at 0.1 V; held_tt) and, in `signoff/leaf_amp.toml`, `spin
   meets settle_slow at ss_cold and ss_hot but is not in the core: with it the extracted devices
   come out in another order, the 30 mismatch samples are drawn anew, and sfdr_mismatch, whose
   margin rests on the draw, misses on 2 of them (`doc/failures.rst`).
-- The model does not hold the whole of the hold-node kick: on the sfdr bench's tone it reads the
-  fast range about 6 dB cleaner than the transistors (`doc/model.rst`).
+- The model's kick is taken on ramps into the sampling edge, as a tone moves the input; after a
+  step while the amplifier still slews the transistors kick otherwise, so the settling figures
+  come from the transistors alone (`doc/model.rst`).
 
 ## Sign-off
 
