@@ -120,8 +120,8 @@ with its bench run at tt, on the sfdr bench of ``make model-records`` at commit 
 Both follow the sign of the tone's slope, as a delay would, but the transistors' part shrinks
 where the pairs hand over and the model's does not, and that change from region to region is
 harmonic distortion. On ramps into the edge (the kick decks) the transistors' held value departs
-from the model's without a kick by about -0.02 times the lag where one pair works alone and -0.15
-times it at mid-supply (-0.13 at 100 mV of lag, -0.15 at 20 mV), against +0.02 everywhere in the old
+from the model's without a kick by about -0.02 times the lag where one pair works alone, and
+-0.13 to -0.15 times it at mid-supply (at 100 and 20 mV of lag), against +0.02 everywhere in the old
 table. The kick is therefore a table in the level and the lag, taken on ramps. SFDR of the sfdr
 bench's 128 samples, model against transistors (the model's noise off); before, the model of
 commit 08a57d1 with its bench run at each corner; after, ``make model-records`` at commit d8d686d:
