@@ -146,10 +146,10 @@ model-records: setup layout
 	worst=$$($(PYTHON) -m leaf.spec_table --worst sfdr --table doc/datasheet_rows.rst) || exit 1; \
 	corners=tt; [ "$$worst" = tt ] || corners=tt,$$worst; \
 	echo "signoff sim $(CONFIG) model sfdr --corner $$corners"; \
-	$(SIGNOFF) sim $(CONFIG) model sfdr --corner $$corners -j 2 --out build/records/tones \
+	$(SIGNOFF) sim $(CONFIG) model sfdr --corner $$corners -j $(JOBS) --out build/records/tones \
 		> build/records/tones.log 2>&1; cat build/records/tones.log; \
 	echo "signoff sim $(CONFIG) sfdr --corner $$corners --at cycles=$(HIGH_TONE)"; \
-	$(SIGNOFF) sim $(CONFIG) sfdr --corner $$corners --at cycles=$(HIGH_TONE) -j 2 --out build/records/high \
+	$(SIGNOFF) sim $(CONFIG) sfdr --corner $$corners --at cycles=$(HIGH_TONE) -j $(JOBS) --out build/records/high \
 		> build/records/high.log 2>&1; cat build/records/high.log; \
 	echo "signoff sim $(OUTSIDE) sfdr_slow --corner tt"; \
 	$(SIGNOFF) sim $(OUTSIDE) sfdr_slow --corner tt -j 1 --out build/records/sfdr_slow \
@@ -161,7 +161,7 @@ model-records: setup layout
 	done; \
 	$(PYTHON) -m leaf.records --model-run build/records/tones/spec/model/tt $$checks \
 		--check slow build/records/sfdr_slow/spec/sfdr_slow/tt build/records/tones/spec/model/tt \
-		--folder build/records --output doc/model_records.rst --jobs 2 \
+		--folder build/records --output doc/model_records.rst --jobs $(JOBS) \
 		--command "make model-records" --commit "$$commit"
 
 # the runs that the datasheet's plots are drawn from, at tt: the drawn core from its extracted netlist,
