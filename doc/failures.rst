@@ -72,6 +72,16 @@ Slow transient runs
   The function bench took 61 s at tt. Cause: a 50 ps print step also caps ngspice's largest time
   step. Fix: 0.5 ns print steps (1 ns in the slow range), 23 s at tt with the same figures.
 
+Wakeup bench length
+  The planted faults took 486 s of a clean-clone CI run, most of it bias_line_decoupling, which
+  reruns the wakeup bench at every corner (148 to 187 s of CPU each). The bench waited until 5 us
+  after enable for its steady-state sample, though every corner's held value was within 1 uV of
+  it by 1.55 us. Fix: the steady-state sample 2.045 us after enable and a 3.11 us transient, which
+  halves the bench; the figure was the same to four digits at every corner on the first core, and
+  on the second iteration's drawn core the 5 us deck reads 0.1161 and 0.1556 mV at ss_cold and
+  ff_hot, as the 2 us deck does (``signoff sim signoff/leaf.toml wakeup --corner ss_cold,ff_hot``
+  with each deck). The fault still fails the row (1916 mV at tt).
+
 Bias cascode compliance at ff_cold
   The sink current rose 3.5 % from 0.6 V to VDD at ff_cold with L = 0.6 um NMOS cascodes. Fix:
   cascodes at L = 1 um (3.0 %). L = 2 um gave 2.5 % for twice the gate load.

@@ -91,9 +91,9 @@ follower, schematic).
 Records made outside CI, each by a make target that writes its file: `make crossings`
 (`doc/crossings.rst`, each block's shortest bench at the corner crossings), `make swsoa`
 (`doc/swsoa.rst`, the devices over their voltage ratings at ff_cold, schematic),
-`make offset300` (`doc/offset300.rst`, the offset bench on 300 mismatch samples: the offset
-rows hold, and sfdr_mismatch, a row on the 30 samples that CI runs, reads below 62 dB on 11 of
-the 300, worst 59.3 dB), and `make model-records` (`doc/model_records.rst`, the model's long
+`make offset300` (`doc/offset300.rst`, the offset bench on 300 mismatch samples on the drawn
+core, commit 0d131c5: the offset rows hold at -6.38 to 9.11 mV and -9.34 to 6.36 mV, and
+sfdr_mismatch reads below 62 dB on 13 of the 300, worst 59.1 dB), and `make model-records` (`doc/model_records.rst`, the model's long
 records at tt: SFDR of 4096 samples at 2.8 Vpp from 71.6 dB at 0.2 MHz to 50.9 dB at 4.9 MHz in
 the fast range and 70.0 to 72.3 dB in the slow range; checked against the sfdr bench at 1.02 and
 4.92 MHz, at tt and at ss_hot, the sfdr row's worst corner, the model reads 0.3 to 0.4 dB above the
