@@ -89,7 +89,8 @@ tail is 0.375 and 0.388 mS at tt (within 5 % of each other at every corner; ``.d
 follower, schematic).
 
 Records made outside CI, each by a make target that writes its file: `make crossings`
-(`doc/crossings.rst`, each block's shortest bench at the corner crossings), `make swsoa`
+(`doc/crossings.rst`, each block's shortest bench at the corner crossings; on this design run at sf
+only, as `signoff/pending` says), `make swsoa`
 (`doc/swsoa.rst`, the devices over their voltage ratings at ff_cold, schematic),
 `make offset300` (`doc/offset300.rst`, the offset bench on 300 mismatch samples on the drawn
 core, commit 0d131c5: the offset rows hold at -6.38 to 9.11 mV and -9.34 to 6.36 mV, and
