@@ -113,9 +113,10 @@ unmet and listed, with its best figure, in ``signoff/pending``.
 
 .. include:: datasheet_rows.rst
 
-The 300-sample offset run (``make offset300``, ``doc/offset300.rst``) gives offset_high
--7.52 to 8.98 mV and offset_low -11.5 to 7.55 mV (mean and 3 sigma), both inside 15 mV, and
-sfdr_mismatch below 62 dB on 11 of the 300 samples (worst 59.3 dB).
+The 300-sample offset run on the drawn core (``make offset300`` on commit 0d131c5,
+``doc/offset300.rst``) gives offset_high -6.38 to 9.11 mV and offset_low -9.34 to 6.36 mV (mean
+and 3 sigma), both inside 15 mV, and sfdr_mismatch below 62 dB on 13 of the 300 samples (worst
+59.1 dB).
 
 .. image:: offset_hist.png
 
@@ -123,9 +124,10 @@ Settling
 ^^^^^^^^
 
 2 V steps 10 ns before the sampling edge, tt, extracted core and schematic (``make datasheet-runs``).
-In the slow range the output settles to its held value within 0.1 mV, but the held value itself
-lies 10 to 16 mV from the input after a 2 V step: the input pairs' gate charge kicks the hold node
-as the amplifier settles (``doc/failures.rst``). That kick sets the settle_slow miss.
+In both ranges the output settles to its held value well within 1.4 mV. The held value itself
+lies 2 to 3.4 mV (fast) and 5 to 7.6 mV (slow) from the input after a 2 V step, since the input
+pairs' gate charge kicks the hold node as the amplifier settles (``doc/failures.rst``); both stay
+under the held row's 10 mV.
 
 .. image:: settle_fast.png
 .. image:: settle_slow.png
@@ -238,6 +240,8 @@ generator, switch and hold capacitor are not drawn yet.
 What is not met
 ---------------
 
-settle_slow, sfdr and ugf_spread miss at some or all corners, and ugf_spread at six of the eight
-crossings; each stands in ``signoff/pending`` with its best figure and the attempts recorded in
-``doc/failures.rst``. The plan's 3 mV target for the kick is not met in either range.
+ugf_spread misses at every corner, and at the one crossing run on this design (sf), and
+sfdr_mismatch misses on 3 of the 30 samples that CI runs; each stands in ``signoff/pending`` with
+its best figure, the attempts recorded in ``doc/failures.rst`` and the note of the bound that
+holds it. Seven of the eight corner crossings were not run on this design. The plan's 3 mV target
+for the kick is met in the fast range and not in the slow range (4.2 to 5.8 mV).
