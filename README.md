@@ -137,12 +137,12 @@ from +1.35 to +39.7 mV at 0.1 V; held_tt) and, in `signoff/leaf_amp.toml`, `spin
 - Only the amplifier core is drawn. The bias, clock generator, switch and hold capacitor are
   simulated from their schematics with estimated wire loads.
 - No own script measures LU.b and the wide-metal spacing (Sign-off, below).
-- settle_slow, sfdr and ugf_spread miss and are pending with their best figures
-  (`signoff/pending`, `doc/failures.rst`); the plan's 3 mV kick target is not met.
-- A VSS shield between the hold node's track and the input pairs' tails, drawn and measured,
-  meets settle_slow at ss_cold and ss_hot but is not in the core: with it the extracted devices
-  come out in another order, the 30 mismatch samples are drawn anew, and sfdr_mismatch, whose
-  margin rests on the draw, misses on 2 of them (`doc/failures.rst`).
+- ugf_spread misses and sfdr_mismatch misses on its draw; both are pending with their best figures
+  and the note of what holds them (`signoff/pending`, `doc/failures.rst`). The plan's 3 mV kick
+  target is met in the fast range and not in the slow range (4.2 to 5.8 mV).
+- The gm sum of the two pairs stays within the plan's 12 % at tt and ff_hot only (up to 16.3 % at
+  ss_cold, in the PMOS region).
+- Seven of the eight corner crossings were not run on this design (`signoff/pending`).
 - The model's kick is taken on ramps into the sampling edge, as a tone moves the input; after a
   step while the amplifier still slews the transistors kick otherwise, so the settling figures
   come from the transistors alone (`doc/model.rst`).
