@@ -156,16 +156,17 @@ Smaller input-side capacitor (not taken)
   switch keeps 1.35 pF, and the datasheet gives the source resistance that the larger load needs.
   The committed switch is itself 0.53 and 0.56 mV off its line at ff_cold and ff_hot.
 
-settle_fast against the source resistance (open)
+settle_fast against the source resistance (closed by the second iteration)
   With 150 to 330 ohm behind VIN, settle_fast reads 10.6 to 11.6 mV at ss_hot, against 0.49 to
   0.50 mV at tt (schematic, ``make input-load`` at commit e05216d, Input load). Cause: after the
   step from 2.5 V to 0.5 V the held error is -9.64 mV at 100 ohm and grows with the source
   resistance to -11.25 mV at 330 ohm (kick -7.81 to -8.85 mV), past the 10 mV at which the settling
   measurement counts the held error as the error. At 470 ohm the tracking lag through the source,
   of the opposite sign, cancels part of the kick (-7.91 mV, settle_fast 0.54 mV), and from 680 ohm
-  the lag itself is the error (24.8 mV). No fix: settle_fast holds at the specification's 100 ohm,
-  and the datasheet gives 100 ohm as the source that settle_fast allows. A smaller kick would
-  widen it.
+  the lag itself is the error (24.8 mV). No fix at the time: settle_fast held at the
+  specification's 100 ohm. With the second iteration's smaller kick, settle_fast holds up to
+  470 ohm at tt and ss_hot, and 680 ohm gives 23.4 mV from the lag (``make input-load`` at commit
+  0d131c5).
 
 Noise totals per device
   On a test deck of one hv NMOS and one rhigh resistor, ngspice's integrated total of the NMOS
