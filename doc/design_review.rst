@@ -286,12 +286,14 @@ iteration).
      - serious
      - Input load record (``make input-load``) and a datasheet table of the source impedance each
        range needs.
-     - Input load record on the second iteration (doc/input_load.rst).
+     - Input load record (``make input-load`` at commit 0d131c5, schematic): 2.80 to 3.52 pF in
+       track, 1.25 to 1.52 pF in hold; settle_fast holds up to 470 ohm, the held error up to
+       2.2 kohm (fast) and 22 kohm (slow).
    * - M3
      - ``make main`` failed on a fresh clone (no GDS).
      - serious
      - ``make main`` builds the layout first, and .ci/run runs it on its clean clone.
-     - .ci/run on a clean clone (README, Results).
+     - .ci/run runs ``make main`` first on its clean clone.
    * - M4
      - Droop read as settling over the long hold.
      - serious
@@ -303,7 +305,10 @@ iteration).
      - The follower's noise is unexplained.
      - minor
      - Breakdown by device group from .noise (``make noise``).
-     - Noise record (doc/noise.rst) and the datasheet's noise table.
+     - Noise record (``make noise`` at commit 0d131c5, schematic): 427 to 479 uV rms fast and
+       305 to 349 uV rms slow at tt, ss_hot and ff_hot, about half of it from the folding sources
+       and bottom mirror; SNR at 10 bits 61.97 dB ideal, 60.9 to 61.1 dB with the follower and
+       kT/C in the fast range.
    * - M6
      - Documents that do not match the run.
      - minor
