@@ -143,6 +143,9 @@ same 128 samples with the figures of its corner: the model reads 0.3 to 0.4 dB a
 transistors in the fast range and 0.8 dB below in the slow range. Above 1 MHz the fast range falls
 below the 62 dB limit, to 50.5 dB at 4.92 MHz at tt and 46.6 dB at ss_hot: the kick grows with the
 follower's lag, and so with the tone's slope.
+The curve and its markers are of the first amplifier; on the second iteration the sfdr bench reads
+68.2 and 62.7 dB at 1.02 MHz and 55.1 and 49.6 dB at 4.92 MHz at tt and ss_hot (extracted core,
+``make model-records`` on commit cf41e1c, stopped before the model's long records).
 
 .. image:: sfdr_spectrum.png
 .. image:: sfdr_freq.png

@@ -154,6 +154,12 @@ The held-sample ramp's agreement moves from 0.049 to 0.108 mV at tt and from 0.0
 ss_hot (``signoff sim signoff/leaf.toml model``): the ramp's 0.1 V steps leave a lag of about a
 millivolt, and the table's slope at mid-supply applies to it.
 
+On the second iteration the model bench fits its table on the new input stage at each corner
+(the table is taken from the transistors, nothing is typed in) and agrees with the transistors'
+held-sample ramp within 0.042 mV at tt and 0.035 mV at ss_hot (``make model-records`` on commit
+cf41e1c, its model bench runs); the sfdr bench there reads 68.2 and 62.7 dB at 1.02 MHz. The
+model's long records and its SFDR on those tones were not rerun on this design, for time.
+
 What the model leaves out
 -------------------------
 

@@ -11,6 +11,7 @@ import argparse
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 import sys
 import time
 from pathlib import Path
@@ -207,13 +208,23 @@ def characterise(folder, header, netlist):
     """Every figure of the model, from the blocks at this corner."""
     scalars, tables = {}, {}
 
-    figures, _ = ngspice("follower", folder, header, netlist)
+    # The transistor decks do not depend on each other, so they run side by side, one ngspice
+    # process each; the model's parts follow once their decks are in.
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    levels = {speed: write_kick(folder, vdd, speed) for speed in KICK}
+    write_ramp(folder, vdd)
+    names = ["follower", "switch", "wake", *(f"kick_{speed}" for speed in KICK), "ramp"]
+    with ThreadPoolExecutor(max_workers=len(names)) as pool:
+        pending = {name: pool.submit(ngspice, name, folder, header, netlist) for name in names}
+    runs = {name: job.result() for name, job in pending.items()}
+
+    figures, _ = runs["follower"]
     for speed in ("fast", "slow"):
         wanted = [f"ugf_{speed}_hz", f"pm_{speed}_deg", f"noise_{speed}_v", f"slew_up_{speed}", f"slew_down_{speed}"]
         scalars.update(need(figures, wanted, "follower"))
         tables[f"offset_{speed}_v"] = dc_table(folder / f"offset_{speed}.txt", "error", f"offset_{speed}")
 
-    figures, _ = ngspice("switch", folder, header, netlist)
+    figures, _ = runs["switch"]
     scalars.update(need(figures, ["noise_hold_v", "clk_to_switch_s"], "switch"))
     tables["ron_ohm"] = dc_table(folder / "ron.txt", "ron", "ron")
     wave = read_wave(folder / "pedestal.txt")
@@ -221,7 +232,7 @@ def characterise(folder, header, netlist):
         find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), wave.column("v(hold)"))
     )
 
-    figures, _ = ngspice("wake", folder, header, netlist)
+    figures, _ = runs["wake"]
     scalars.update(need(figures, ["tau_wake_s"], "wake"))
 
     # kT/C: the hold node's capacitance is what its track noise says
@@ -230,26 +241,24 @@ def characterise(folder, header, netlist):
     scalars["c_hold_f"] = boltzmann * kelvin / scalars["noise_hold_v"] ** 2
 
     # KICK: the transistors against the model without one, on the same ramps
-    vdd = float(os.environ["SIGNOFF_VDD"])
     write_parameters(folder / "leaf_params_no_kick.txt", vdd, scalars,
                      {**tables, **{f"kick_{speed}_v": ([vdd / 2, vdd / 2], [-1.0, 1.0], [0.0, 0.0]) for speed in KICK}})
     for speed in KICK:
-        levels = write_kick(folder, vdd, speed)
-        ngspice(f"kick_{speed}", folder, header, netlist)
         wave = read_wave(folder / f"kick_{speed}.txt")
         samples = find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), wave.column("v(vout)"))
         run_model(folder, folder / "leaf_params_no_kick.txt", folder / f"kick_{speed}_stimulus.txt",
                   folder / f"model_kick_{speed}.txt")
         edges, inputs, held, lag = read_model_samples(folder / f"model_kick_{speed}.txt")
         agreement(samples, edges, inputs, held)  # the same samples, edges and inputs
-        if not np.allclose(inputs[WARMUP:], levels, atol=1e-4):
+        if not np.allclose(inputs[WARMUP:], levels[speed], atol=1e-4):
             raise BenchError(f"kick_{speed}: the model's inputs at the edges are not the ramps' levels")
         measured, model = samples.take(slice(WARMUP, None)), held[WARMUP:]
-        found = kicks(levels, measured.held, model, levels[STILL::5], measured.held[STILL::5] - model[STILL::5])
-        moving = np.ones(len(levels), dtype=bool)
+        found = kicks(levels[speed], measured.held, model, levels[speed][STILL::5],
+                      measured.held[STILL::5] - model[STILL::5])
+        moving = np.ones(len(levels[speed]), dtype=bool)
         moving[STILL::5] = False
-        tables[f"kick_{speed}_v"] = kick_table(levels[moving], lag[WARMUP:][moving], found[moving])
-    return scalars, tables
+        tables[f"kick_{speed}_v"] = kick_table(levels[speed][moving], lag[WARMUP:][moving], found[moving])
+    return scalars, tables, runs["ramp"][1]
 
 
 def write_parameters(path, vdd, scalars, tables):
@@ -298,13 +307,11 @@ def main(argv=None):
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
 
-        scalars, tables = characterise(folder, header, netlist)
+        scalars, tables, spice_seconds = characterise(folder, header, netlist)
         parameters = folder / "leaf_params.txt"
         write_parameters(parameters, vdd, scalars, tables)
 
         # THE SAME RAMP ON THE TRANSISTORS AND THE MODEL
-        write_ramp(folder, vdd)
-        _, spice_seconds = ngspice("ramp", folder, header, netlist)
         wave = read_wave(folder / "ramp.txt")
         samples = find_samples(wave.time, wave.column("v(clk)"), wave.column("v(gen)"), wave.column("v(vout)"))
         model_seconds = run_model(folder, parameters, folder / "stimulus.txt", folder / "model_ramp.txt")
