@@ -82,6 +82,13 @@ Wakeup bench length
   ff_hot, as the 2 us deck does (``signoff sim signoff/leaf.toml wakeup --corner ss_cold,ff_hot``
   with each deck). The fault still fails the row (1916 mV at tt).
 
+Model bench at the end of the run
+  signoff starts the command bench ``model`` after the decks, so it ends the spec check. With the
+  kick fitted on ramps, each corner ran six transistor decks one after another (about 20 minutes
+  per corner on a loaded machine, clean-clone CI of commit 39e80a5). Fix: the decks do not depend
+  on each other and run side by side, one ngspice process each; at tt the bench printed the same
+  figures (agree_mv 0.0421 mV) in 6.5 minutes (``signoff sim signoff/leaf.toml model --corner tt``).
+
 Bias cascode compliance at ff_cold
   The sink current rose 3.5 % from 0.6 V to VDD at ff_cold with L = 0.6 um NMOS cascodes. Fix:
   cascodes at L = 1 um (3.0 %). L = 2 um gave 2.5 % for twice the gate load.
