@@ -51,7 +51,8 @@ simulated from their schematics with estimated wire loads.
 ## Results
 
 The figures are from `signoff run signoff/leaf.toml` on commit 7e97e60, the second iteration of
-the amplifier drawn, in which leaf_amp is simulated from its extracted netlist (LVS matched,
+the amplifier drawn (the model row from the clean-clone CI of commit 39e80a5, after the model's
+kick table in level and lag came in; every other row read the same there), in which leaf_amp is simulated from its extracted netlist (LVS matched,
 capacitance extracted) and the other blocks from their schematics. The run ended SIGNOFF OPEN
 with ugf_spread and sfdr_mismatch open, as `signoff/pending` lists them. pm_core is from
 `signoff run signoff/leaf_amp.toml` on commit 21ee316 (the same core), which ended SIGNOFF PASS:
@@ -77,7 +78,7 @@ are in the design failure notes (Amplifier, second iteration).
 | idd_slow | <= 0.30 mA | 0.170 |  |  |  |  |
 | ipd_stretch | <= 1 uA at 105 C (stretch) | 0.0094 | 0.0086 | 0.0086 | 0.0163 | 0.0163 |
 | sfdr_mismatch | >= 62 dB, every sample | worst of 30: 61.3 (3 below 62) |  |  |  |  |
-| model (model row) | <= 1 mV | 0.0199 | 0.0149 | 0.0262 | 0.0295 | 0.0598 |
+| model (model row) | <= 1 mV | 0.0421 | 0.0360 | 0.0346 | 0.0338 | 0.0476 |
 | pm_core (leaf_amp alone) | >= 55 deg | 68.0 | 72.9 | 68.9 | 63.2 | 60.5 |
 
 The settle benches also print, for every 2 V step, the held error and the kick (held error after
