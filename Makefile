@@ -20,8 +20,7 @@ setup:
 
 # whole circuit at the typical corner, the drawn core from its layout: held error and fast settling error
 main: setup layout
-	$(SIGNOFF) sim $(CONFIG) function --corner tt
-	$(SIGNOFF) sim $(CONFIG) settle_fast --corner tt
+	$(SIGNOFF) sim $(CONFIG) function settle_fast --corner tt
 
 test: setup pytest signoff
 

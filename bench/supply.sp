@@ -14,7 +14,7 @@ set num_threads=1
 save i(VDD)
 
 * FAST, ten periods after one of settling
-tran 0.5n 1.105u
+tran 0.5n 1.105u 0 2n
 meas tran idd_fast_a avg i(VDD) from=105n to=1.105u
 let idd_fast_ma = -idd_fast_a*1e3
 echo "idd_fast_ma = $&idd_fast_ma"
@@ -23,7 +23,7 @@ echo "idd_fast_ma = $&idd_fast_ma"
 alterparam period=1u
 alterparam fast=0
 reset
-tran 1n 11.005u
+tran 1n 11.005u 0 5n
 meas tran idd_slow_a avg i(VDD) from=1.005u to=11.005u
 let idd_slow_ma = -idd_slow_a*1e3
 echo "idd_slow_ma = $&idd_slow_ma"

@@ -13,10 +13,11 @@ VRANGE rangeg 0 {vdd}
 * came within 1 uV of their value 5 us after enable by 1.55 us after it, at every corner
 VGEN gen 0 pwl(0 {a} 2045n {a} 2046n {b} 2105n {b} 2106n {a} 3045n {a} 3046n {b})
 
+* Steps of at most 2 ns: at tt the error read 8 uV higher than with 0.5 ns steps.
 .control
 set num_threads=1
 save v(clk) v(gen) v(vout)
-tran 0.5n 3.11u
+tran 0.5n 3.11u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wave.txt v(clk) v(gen) v(vout)

@@ -35,7 +35,7 @@ FREQUENCIES = [0.02, 0.05, 0.1, 0.2, 0.3, 0.4, 0.45, 0.49]  # of the sampling ra
 AMPLITUDES = [0.2, 0.5, 1.0, 1.5, 2.0, 2.5, 2.8, 3.0]  # Vpp; 3.1 Vpp spans 0.1 V to VDD-0.1 V at 3.3 V
 TONE = 2.8  # Vpp of the frequency sweep
 NEAR = 0.1  # of the sampling rate, the amplitude sweep's tone (13/128 in the sfdr bench)
-CHECK_SKIP, CHECK_COUNT = 10, 128  # the sfdr bench's warm-up and record, as leaf.measure sfdr takes them
+CHECK_SKIP, CHECK_COUNT = 3, 128  # the sfdr bench's warm-up and record, as its post takes them
 COHERENT = 1e-9  # largest share of a check tone's input power outside its bin (-90 dB)
 # input regions of the held-value comparison, V: below the PMOS-only region, PMOS pair alone, the
 # pairs' hand-over about REF at mid-supply, NMOS pair alone, above
@@ -343,7 +343,7 @@ def report(args, frequency_rows, amplitude_rows, checks, inputs, errors, held_ch
         "The sfdr bench (fast range, extracted core) at its tone of 13/128 of the sampling rate and, with",
         "``--at cycles=63``, at 63/128, at tt and at the corner where the datasheet's table has the sfdr",
         "row's least margin, and its slow-range twin ``sfdr_slow`` (the outside configuration) at tt;",
-        "2.8 Vpp, 128 samples after 10 warm-up samples. The model runs on the same samples, with the",
+        f"2.8 Vpp, {CHECK_COUNT} samples after {CHECK_SKIP} warm-up samples. The model runs on the same samples, with the",
         "figures of the model bench at the run's corner and its noise off, as ngspice's transient is",
         "silent. Runs: " + ", ".join(f"``{c['run']}``" for c in checks) + ".",
         "",

@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(gen) v(vout)
-tran 0.5n $&stop
+tran 0.5n $&stop 0 2n
 wrdata kick_fast.txt v(clk) v(gen) v(vout)
 .endc
 .end

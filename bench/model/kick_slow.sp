@@ -16,7 +16,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(gen) v(vout)
-tran 2n $&stop
+tran 2n $&stop 0 5n
 wrdata kick_slow.txt v(clk) v(gen) v(vout)
 .endc
 .end

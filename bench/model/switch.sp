@@ -71,7 +71,7 @@ destroy all
 * PEDESTAL: held hold node against the input, and the CLK to switch delay
 alterparam stair=1
 reset
-tran 0.1n 1.92u 0 0.5n
+tran 0.1n 1.92u 0 2n
 wrdata pedestal.txt v(clk) v(gen) v(hold)
 meas tran clk_to_switch trig v(clk) val=$&mid fall=3 targ v(phi) val=$&mid fall=3
 echo "clk_to_switch_s = $&clk_to_switch"

@@ -1,0 +1,21 @@
+* LOOP RIG of the stability benches: the bias and the amplifier core as a follower, with the DAC
+* load and Middlebrook's two injection sources at OUT, both off until the control block sets one.
+.include ../ip/leaf_bias.spice
+
+.param fast=1
+.csparam supply={vdd}
+
+VDD vdd 0 {vdd}
+.include iref.spice
+VEN en 0 {vdd}
+VRANGE range 0 {fast*vdd}
+VIN inp 0 {vdd/2}
+
+XBIAS vdd 0 iref en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_bias
+XAMP vdd 0 inp inn out en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_amp
+XLOAD out 0 cap_cmim w=36.5u l=36.5u
+
+* INJECTION AT OUT
+* The loop stays closed at DC, so OUT carries both the DAC load and the INN gates.
+VINJ inn out dc 0 ac 0
+IINJ 0 out dc 0 ac 0
