@@ -18,9 +18,10 @@ JOBS ?= 2
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# whole circuit at the typical corner, the drawn core from its layout: held error and fast settling error
+# whole circuit at the typical corner, the drawn core from its layout: the held error, in about a
+# minute; make test runs every row at every corner
 main: setup layout
-	$(SIGNOFF) sim $(CONFIG) function settle_fast --corner tt
+	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 test: setup pytest signoff
 

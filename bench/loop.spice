@@ -15,6 +15,12 @@ XBIAS vdd 0 iref en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_bias
 XAMP vdd 0 inp inn out en range bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4 leaf_amp
 XLOAD out 0 cap_cmim w=36.5u l=36.5u
 
+* OPERATING POINTS
+* Each AC analysis finds its own operating point. At the levels tried (0.1, 1.65, 2.05 and 3.2 V,
+* extracted core, tt) the direct Newton iteration failed and dynamic gmin stepping found it;
+* noopiter skips that attempt, about a sixth of the iterations.
+.options noopiter
+
 * INJECTION AT OUT
 * The loop stays closed at DC, so OUT carries both the DAC load and the INN gates.
 VINJ inn out dc 0 ac 0

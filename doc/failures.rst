@@ -89,6 +89,49 @@ Model bench at the end of the run
   on each other and run side by side, one ngspice process each; at tt the bench printed the same
   figures (agree_mv 0.0421 mV) in 6.5 minutes (``signoff sim signoff/leaf.toml model --corner tt``).
 
+CI time of the second iteration
+  The clean-clone CI of commit 0b206f0 took 2998 s, over the 30 minutes. Cause: an estimated 18,000 s
+  of CPU on 8 cores, nearly all of it in transistor runs whose largest time step was the print step
+  (0.5 ns, 1 ns in the slow range): at one corner the sfdr bench took 11 minutes (ss_hot),
+  the model bench 17 minutes of CPU (tt), and the stability bench 6 minutes (tt), which the
+  core's configuration ran a second time. Each figure below is from one corner, before and after,
+  by ``ngspice`` on the deck that ``signoff sim`` wrote or by ``signoff sim`` itself. Fix:
+
+  - Largest time step 2 ns in the fast-range transients, 5 ns in the slow range: sfdr at ss_hot
+    62.7171 to 62.7161 dB in 77 % of the time; settle_slow at tt 0.0169 to 0.0168 mV in 45 %;
+    settle_fast at tt 0.4220 to 0.4384 mV; wakeup at tt 0.0793 to 0.0870 mV; function at tt
+    1.4497 to 1.4495 mV; the model bench at tt agree_mv 0.0421 to 0.0419 mV in 13.2 minutes of
+    CPU. In the fast range the time step is set by the clock edges (about 290 of the 370 points
+    of each period fall within 5 ns of an edge), so the gain there is a quarter.
+  - Three warm-up samples on the sfdr tone in place of ten: at ss_hot the figure is the same to
+    0.001 dB.
+  - The core's configuration runs the stability bench in the fast range alone, since pm_core is
+    its fast-range phase margin: pm_core at tt 67.97 degrees, as before.
+  - ``make main`` runs its two benches side by side.
+
+  The clean-clone CI of commit 45f669a, with these, took 1840 s: the spec check 1465 s, of which
+  the model bench, which signoff starts last, ran alone for its last 11 minutes, and the faults
+  252 s, most of it bias_line_decoupling running the wakeup bench at five corners two at a time.
+  Fix:
+
+  - The wakeup bench holds CLK high through the power-down until its first falling edge 45 ns
+    after enable (the clock generator holds both phases off while EN is low, and at every corner
+    the figure read the same as with the clock running, to 0.1 uV), and takes its steady-state
+    sample 1.545 us after enable in place of 2.045 us (the same as 5.045 us to 0.1 uV at every
+    corner).
+  - The stability benches skip the direct Newton iteration of each operating point
+    (``noopiter``), which failed at every level tried and took about a sixth of the iterations.
+  - ``make main`` runs the function bench alone; ``make test`` runs every row.
+
+  Not taken: 64 samples with 7 cycles (1.094 MHz) would halve the sfdr bench, but read 62.15 dB at
+  ss_hot against 62.72 dB with 13 cycles in 128, too near the limit for a change of tone. The
+  wakeup bench started from power-down at the operating point would be a third shorter, but at
+  ss_hot its operating point fell back to a transient one, as under "Operating point with the
+  switch open". The stability bench's time is its operating points, one for each AC analysis:
+  the follower's loop needs 500 to 750 Newton iterations of dynamic gmin stepping at each level
+  on the extracted core (about 400 on the schematic), and nodesets from the mid-supply solution,
+  or on the 59 nodes that do not move with the level, did not shorten it at other levels.
+
 Bias cascode compliance at ff_cold
   The sink current rose 3.5 % from 0.6 V to VDD at ff_cold with L = 0.6 um NMOS cascodes. Fix:
   cascodes at L = 1 um (3.0 %). L = 2 um gave 2.5 % for twice the gate load.

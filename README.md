@@ -166,7 +166,7 @@ layout script; wide metals spaced as the kit's rules ask) and signoff's DRC pass
 Two commands do all the set-up on a fresh machine:
 
 ```
-make main    # the core's layout, then the whole circuit at tt: held error and fast settling error
+make main    # the core's layout, then the whole circuit at tt: its held error
 make test    # pytest, then signoff run on every configuration in signoff/
 ```
 
