@@ -31,13 +31,18 @@ pytest:
 # signoff exits non-zero on SIGNOFF FAIL and SIGNOFF ERROR
 # The configurations run side by side, so that the drawn core's single-threaded DRC fills the cores
 # that the long transients of the other leave idle; each log is printed whole once it ends.
+# Each run takes SIGNOFF_JOBS jobs at once, more than the 8 cores, which they share (one thread per
+# ngspice run). signoff splits them evenly between the planted faults, which run after the rows:
+# with 15 each of signoff/leaf.toml's three faults gets 5, so bias_line_decoupling runs the wakeup
+# bench at its five corners at once, where 8 gave each fault 2 and it took three rounds.
+SIGNOFF_JOBS ?= 15
 signoff: rebuilt-tables layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		$(SIGNOFF) run $$config > build/logs/$$name.log 2>&1 & echo $$! > build/logs/$$name.pid; \
+		$(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1 & echo $$! > build/logs/$$name.pid; \
 	done; \
 	status=0; \
 	for config in $(CONFIGS); do \

@@ -24,7 +24,7 @@ VLONG long_gen 0 pwl(0 {long*a} 145n {long*a} 146n {long*b} 1295n {long*b} 1296n
 + 2310n {long*a} 2311n {long*c} 2445n {long*c} 2446n {long*d} 3460n {long*d} 3461n {long*e}
 + 3595n {long*e} 3596n {long*f})
 
-* Steps of at most 2 ns: at tt the error read 16 uV higher than with 0.5 ns steps, in half the time.
+* Steps of at most 2 ns: at tt the error read 16 uV higher than with 0.5 ns steps.
 .control
 set num_threads=1
 set wr_singlescale

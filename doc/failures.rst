@@ -123,6 +123,24 @@ CI time of the second iteration
     (``noopiter``), which failed at every level tried and took about a sixth of the iterations.
   - ``make main`` runs the function bench alone; ``make test`` runs every row.
 
+  The clean-clone CI of commit eb14f07 took 1759 s: the spec check 1479 s and the faults 191 s.
+  The spec check is bound by CPU (about 11,600 s of it on 8 cores, the two configurations side by
+  side), and the faults ran two jobs each (signoff splits its 8 cores between the three faults).
+  Fix:
+
+  - KLU in place of the default sparse solver in every deck that runs no .noise (the whole
+    circuit's rig and the stability benches' loop rig): 9 % less time on the function bench and
+    12 % on the stability bench at tt, with the same figures.
+  - ``signoff run -j 15`` for each configuration, so that each fault gets 5 jobs and the wakeup
+    fault runs its five corners at once.
+
+  Not taken: 20 AC points a decade from 1 MHz in place of 50 from 100 kHz saved 4 % of the
+  stability bench and moved the unity-gain frequencies by up to 0.2 %; trtol=20 moved
+  settle_fast's kick at ff_cold by 0.11 mV; a larger model time step in the slow range put the
+  model's inputs at the sampling edges 0.4 mV off the ramps' levels; fewer kick levels in the
+  model bench left the kick at the dropped levels 9 % off the interpolation between their
+  neighbours (tt).
+
   Not taken: 64 samples with 7 cycles (1.094 MHz) would halve the sfdr bench, but read 62.15 dB at
   ss_hot against 62.72 dB with 13 cycles in 128, too near the limit for a change of tone. The
   wakeup bench started from power-down at the operating point would be a third shorter, but at
