@@ -191,6 +191,11 @@ shares of each device group and the band. The held sample also carries the hold 
 Model figures
 -------------
 
+The last line, the ramp's ngspice time over the model's, is a ratio of wall-clock times of one run,
+both taken while the other decks and benches share the machine, so it varies from run to run with
+the load: 124 to 226 in the run below, 63 to 82 in the clean-clone CI of commit 39e80a5. It is not
+a figure of the design.
+
 .. include:: datasheet_model.rst
 
 Power modes and wake-up

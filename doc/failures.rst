@@ -134,6 +134,9 @@ CI time of the second iteration
   - ``signoff run -j 15`` for each configuration, so that each fault gets 5 jobs and the wakeup
     fault runs its five corners at once.
 
+  The clean-clone CI of commit a5994c0 took 1570 s (26 minutes): the spec check 1409 s and the
+  faults 81 s, every figure as in the run of commit eb14f07 to 0.2 uV or 0.003 dB.
+
   Not taken: 20 AC points a decade from 1 MHz in place of 50 from 100 kHz saved 4 % of the
   stability bench and moved the unity-gain frequencies by up to 0.2 %; trtol=20 moved
   settle_fast's kick at ff_cold by 0.11 mV; a larger model time step in the slow range put the

@@ -50,23 +50,22 @@ simulated from their schematics with estimated wire loads.
 
 ## Results
 
-The figures are from `signoff run signoff/leaf.toml` on commit 7e97e60, the second iteration of
-the amplifier drawn (the model row from the clean-clone CI of commit 39e80a5, after the model's
-kick table in level and lag came in; every other row read the same there), in which leaf_amp is simulated from its extracted netlist (LVS matched,
-capacitance extracted) and the other blocks from their schematics. The run ended SIGNOFF OPEN
-with ugf_spread and sfdr_mismatch open, as `signoff/pending` lists them. pm_core is from
-`signoff run signoff/leaf_amp.toml` on commit 21ee316 (the same core), which ended SIGNOFF PASS:
-DRC of the kit's main and maximal decks clean, LVS matched, 42,387 um^2. The offset rows give
-mean minus and plus 3 sigma of 30 mismatch samples at tt. The schematic figures of the design
-are in the design failure notes (Amplifier, second iteration).
+The figures are from the clean-clone CI of commit a5994c0 (`.ci/run` beside a copy of ../shared
+with an empty HOME, 1570 s on 8 cores), in which `signoff run signoff/leaf.toml` simulates leaf_amp
+from its extracted netlist (LVS matched, capacitance extracted) and the other blocks from their
+schematics. That run ended SIGNOFF OPEN with ugf_spread and sfdr_mismatch open, as
+`signoff/pending` lists them; `signoff run signoff/leaf_amp.toml` in the same CI ended SIGNOFF
+PASS: DRC of the kit's main and maximal decks clean, LVS matched, pm_core met, 42,387 um^2. The
+offset rows give mean minus and plus 3 sigma of 30 mismatch samples at tt. The schematic figures of
+the design are in the design failure notes (Amplifier, second iteration).
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|
 | held_tt | <= 10 mV | 1.45 |  |  |  |  |
-| held | <= 10 mV | 1.45 | 0.986 | 1.14 | 1.85 | 2.18 |
-| settle_fast | <= 1.4 mV | 0.422 | 0.295 | 0.640 | 0.976 | 0.639 |
-| settle_slow | <= 1.4 mV | 0.0169 | 0.0241 | 0.0253 | 0.0146 | 0.0474 |
-| wakeup | <= 1.4 mV | 0.0793 | 0.116 | 0.203 | 0.193 | 0.156 |
+| held | <= 10 mV | 1.45 | 0.987 | 1.14 | 1.85 | 2.18 |
+| settle_fast | <= 1.4 mV | 0.439 | 0.288 | 0.675 | 0.988 | 0.634 |
+| settle_slow | <= 1.4 mV | 0.0168 | 0.0253 | 0.0252 | 0.0152 | 0.0474 |
+| wakeup | <= 1.4 mV | 0.0869 | 0.116 | 0.215 | 0.203 | 0.168 |
 | sfdr | >= 62 dB | 68.2 | 66.0 | 62.7 | 70.2 | 68.1 |
 | sfdr_stretch | >= 70 dB (stretch) | 68.2 | 66.0 | 62.7 | 70.2 | 68.1 |
 | pm_fast | >= 55 deg | 68.0 | 72.9 | 68.9 | 63.2 | 60.5 |
@@ -78,12 +77,12 @@ are in the design failure notes (Amplifier, second iteration).
 | idd_slow | <= 0.30 mA | 0.170 |  |  |  |  |
 | ipd_stretch | <= 1 uA at 105 C (stretch) | 0.0094 | 0.0086 | 0.0086 | 0.0163 | 0.0163 |
 | sfdr_mismatch | >= 62 dB, every sample | worst of 30: 61.3 (3 below 62) |  |  |  |  |
-| model (model row) | <= 1 mV | 0.0421 | 0.0360 | 0.0346 | 0.0338 | 0.0476 |
+| model (model row) | <= 1 mV | 0.0419 | 0.0364 | 0.0346 | 0.0337 | 0.0480 |
 | pm_core (leaf_amp alone) | >= 55 deg | 68.0 | 72.9 | 68.9 | 63.2 | 60.5 |
 
 The settle benches also print, for every 2 V step, the held error and the kick (held error after
 the step minus the static held error at the same level). In the same run the largest held error
-after a step is 2.1 to 3.4 mV in the fast range and 5.2 to 7.6 mV in the slow range, and the
+after a step is 2.1 to 3.3 mV in the fast range and 5.2 to 7.6 mV in the slow range, and the
 largest kick 0.65 to 2.3 mV and 4.2 to 5.8 mV. The hold node droops 0.47 mV/us at ff_hot and
 0.06 mV/us or less at the other corners (droop_mv_per_us). The two input pairs' gm at the full
 tail is 0.375 and 0.388 mS at tt (within 5 % of each other at every corner; ``.dc`` sweep of the
