@@ -125,7 +125,8 @@ Settling
 
 2 V steps 10 ns before the sampling edge, tt, extracted core and schematic (``make datasheet-runs``).
 In both ranges the output settles to its held value well within 1.4 mV. The held value itself
-lies 2 to 3.4 mV (fast) and 5 to 7.6 mV (slow) from the input after a 2 V step, since the input
+lies 2.1 to 3.3 mV (fast) and 5.2 to 7.6 mV (slow) from the input after a 2 V step over the corners
+(the settle benches in the run of the table above), since the input
 pairs' gate charge kicks the hold node as the amplifier settles (``doc/failures.rst``); both stay
 under the held row's 10 mV.
 
@@ -135,17 +136,15 @@ under the held row's 10 mV.
 Spectrum
 ^^^^^^^^
 
-The sfdr bench's 128 held samples at tt, extracted core (``make datasheet-runs``), and SFDR against
-the input frequency from the model at tt (``make model-records`` at commit d8d686d;
-``doc/model_records.rst``). The markers are the sfdr bench at 1.02 and 4.92 MHz, at tt and at
-ss_hot, the sfdr row's worst corner, and its slow-range twin at tt, each beside the model on the
-same 128 samples with the figures of its corner: the model reads 0.3 to 0.4 dB above the
-transistors in the fast range and 0.8 dB below in the slow range. Above 1 MHz the fast range falls
-below the 62 dB limit, to 50.5 dB at 4.92 MHz at tt and 46.6 dB at ss_hot: the kick grows with the
+The sfdr bench's 128 held samples at tt, extracted core (``make datasheet-runs`` at commit
+a5994c0), and SFDR against the input frequency from the model at tt (``make model-records`` at
+commit a5994c0; ``doc/model_records.rst``). The markers are the sfdr bench at 1.02 and 4.92 MHz, at
+tt and at ss_hot, the sfdr row's worst corner, and its slow-range twin at 102 kHz at tt, each
+beside the model on the same 128 samples with the figures of its corner: the model reads 0.0 to
+0.3 dB above the transistors in the fast range and 0.4 dB below in the slow range. In the model
+at tt the fast range reads 62.8 dB at 2.0 MHz and falls below the 62 dB limit above it, to 59.3 dB
+at 3.0 MHz and 55.4 dB at 4.9 MHz, and the transistors read 55.1 dB at tt and 49.6 dB at ss_hot at 4.92 MHz: the kick grows with the
 follower's lag, and so with the tone's slope.
-The curve and its markers are of the first amplifier; on the second iteration the sfdr bench reads
-68.2 and 62.7 dB at 1.02 MHz and 55.1 and 49.6 dB at 4.92 MHz at tt and ss_hot (extracted core,
-``make model-records`` on commit cf41e1c, stopped before the model's long records).
 
 .. image:: sfdr_spectrum.png
 .. image:: sfdr_freq.png
@@ -208,18 +207,18 @@ Power modes and wake-up
      - Supply current
      - Run
    * - fast range, 10 MS/s
-     - 1.18 mA at tt (limit 2.2 mA)
+     - 1.19 mA at tt (limit 2.2 mA)
      - extracted, the table above
    * - slow range, 1 MS/s
      - 0.170 mA at tt (limit 0.30 mA)
      - extracted, the table above
    * - power-down (EN low)
-     - 0.013 to 0.023 uA at 105 C (stretch limit 1 uA)
+     - 0.0086 to 0.0163 uA at 105 C (stretch limit 1 uA)
      - extracted, the table above
 
-After EN rises, a sample taken about 1.04 us later settles as in steady state: the wakeup row gives its
-error (at most 0.65 mV over the corners). The bias and amplifier's supply current comes 63 % of
-the way to its final value 41 to 60 ns after EN rises (the model bench's wake-up time constant,
+After EN rises, a sample taken 1.045 us later settles as in steady state: the wakeup row gives its
+error (at most 0.215 mV over the corners). The bias and amplifier's supply current comes 63 % of
+the way to its final value 40 to 84 ns after EN rises (the model bench's wake-up time constant,
 above). In power-down PHI is held low, so the hold node keeps its sample, and VOUT is high
 impedance.
 

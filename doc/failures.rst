@@ -110,7 +110,8 @@ CI time of the second iteration
   - ``make main`` runs its two benches side by side.
 
   The clean-clone CI of commit 45f669a, with these, took 1840 s: the spec check 1465 s, of which
-  the model bench, which signoff starts last, ran alone for its last 11 minutes, and the faults
+  the model bench, which signoff starts last, took the last 11 minutes (alone after the first
+  five), and the faults
   252 s, most of it bias_line_decoupling running the wakeup bench at five corners two at a time.
   Fix:
 
@@ -137,21 +138,25 @@ CI time of the second iteration
   The clean-clone CI of commit a5994c0 took 1570 s (26 minutes): the spec check 1409 s and the
   faults 81 s, every figure as in the run of commit eb14f07 to 0.2 uV or 0.003 dB.
 
-  Not taken: 20 AC points a decade from 1 MHz in place of 50 from 100 kHz saved 4 % of the
-  stability bench and moved the unity-gain frequencies by up to 0.2 %; trtol=20 moved
-  settle_fast's kick at ff_cold by 0.11 mV; a larger model time step in the slow range put the
-  model's inputs at the sampling edges 0.4 mV off the ramps' levels; fewer kick levels in the
-  model bench left the kick at the dropped levels 9 % off the interpolation between their
-  neighbours (tt).
+  Not taken:
 
-  Not taken: 64 samples with 7 cycles (1.094 MHz) would halve the sfdr bench, but read 62.15 dB at
-  ss_hot against 62.72 dB with 13 cycles in 128, too near the limit for a change of tone. The
-  wakeup bench started from power-down at the operating point would be a third shorter, but at
-  ss_hot its operating point fell back to a transient one, as under "Operating point with the
-  switch open". The stability bench's time is its operating points, one for each AC analysis:
-  the follower's loop needs 500 to 750 Newton iterations of dynamic gmin stepping at each level
-  on the extracted core (about 400 on the schematic), and nodesets from the mid-supply solution,
-  or on the 59 nodes that do not move with the level, did not shorten it at other levels.
+  - 64 samples with 7 cycles (1.094 MHz) would halve the sfdr bench, but read 62.15 dB at ss_hot
+    against 62.72 dB with 13 cycles in 128, too near the limit for a change of tone.
+  - The wakeup bench started from power-down at the operating point would be a third shorter,
+    but at ss_hot its operating point fell back to a transient one, as under "Operating point
+    with the switch open".
+  - The stability bench's time is its operating points, one for each AC analysis: the follower's
+    loop needs 500 to 750 Newton iterations of dynamic gmin stepping at each level on the
+    extracted core (about 400 on the schematic), and nodesets from the mid-supply solution, or
+    on the 59 nodes that do not move with the level, did not shorten it at other levels. 20 AC
+    points a decade from 1 MHz in place of 50 from 100 kHz saved only 4 % of the bench and moved
+    the unity-gain frequencies by up to 0.2 %.
+  - trtol=20 moved settle_fast's largest kick at ff_cold by 0.11 mV.
+  - A model time step of 160 ps in place of 20 ps for the slow kick's model run put the model's
+    inputs at the sampling edges outside the bench's 0.1 mV tolerance of the ramps' levels, and
+    the bench stopped.
+  - Fewer kick levels in the model bench: at tt the kick at 1.2 V (108 mV of lag), one of the
+    levels that would go, is 9 % off the interpolation between its neighbours.
 
 Bias cascode compliance at ff_cold
   The sink current rose 3.5 % from 0.6 V to VDD at ff_cold with L = 0.6 um NMOS cascodes. Fix:

@@ -156,9 +156,11 @@ millivolt, and the table's slope at mid-supply applies to it.
 
 On the second iteration the model bench fits its table on the new input stage at each corner
 (the table is taken from the transistors, nothing is typed in) and agrees with the transistors'
-held-sample ramp within 0.042 mV at tt and 0.035 mV at ss_hot (``make model-records`` on commit
-cf41e1c, its model bench runs); the sfdr bench there reads 68.2 and 62.7 dB at 1.02 MHz. The
-model's long records and its SFDR on those tones were not rerun on this design, for time.
+held-sample ramp within 0.042 mV at tt and 0.035 mV at ss_hot. On the sfdr bench's 128 samples
+the model reads 68.2 and 62.9 dB at 1.02 MHz against the transistors' 68.2 and 62.7 dB (tt,
+ss_hot), 55.4 and 49.6 dB at 4.92 MHz against 55.1 and 49.6 dB, and 73.1 dB against 73.5 dB at
+102 kHz in the slow range at tt (``make model-records`` at commit a5994c0, its model bench and
+transistor runs; ``doc/model_records.rst``).
 
 What the model leaves out
 -------------------------

@@ -95,12 +95,9 @@ only, as `signoff/pending` says), `make swsoa`
 `make offset300` (`doc/offset300.rst`, the offset bench on 300 mismatch samples on the drawn
 core, commit 0d131c5: the offset rows hold at -6.38 to 9.11 mV and -9.34 to 6.36 mV, and
 sfdr_mismatch reads below 62 dB on 13 of the 300, worst 59.1 dB), and `make model-records` (`doc/model_records.rst`, the model's long
-records at tt, made on the first amplifier with the model's kick table in level and lag, commit
-d8d686d: SFDR of 4096 samples at 2.8 Vpp from 71.6 dB at 0.2 MHz to 50.9 dB at 4.9 MHz in the fast
-range, and the model within 0.3 to 0.4 dB of the transistors at 1.02 and 4.92 MHz at tt and
-ss_hot). On the second iteration the same target's transistor runs read 68.2 and 62.7 dB at
-1.02 MHz, 55.1 and 49.6 dB at 4.92 MHz (tt, ss_hot, extracted core) and 73.5 dB at 101.6 kHz in
-the slow range (commit cf41e1c); its long model records were stopped for time and not rerun, `make input-load`
+records at tt, commit a5994c0: SFDR of 4096 samples at 2.8 Vpp from 73.1 dB at 0.2 MHz to 55.4 dB at
+4.9 MHz in the fast range, and the model within 0.4 dB of the transistors' sfdr bench at 1.02 and
+4.92 MHz at tt and ss_hot and at 102 kHz in the slow range at tt), `make input-load`
 (`doc/input_load.rst`, the input capacitance in track and hold and the held and fast settling
 errors against the source resistance, schematic) and `make noise` (`doc/noise.rst`, the follower's
 output noise by device group from .noise, schematic). Their
