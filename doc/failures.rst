@@ -136,7 +136,10 @@ CI time of the second iteration
     fault runs its five corners at once.
 
   The clean-clone CI of commit a5994c0 took 1570 s (26 minutes): the spec check 1409 s and the
-  faults 81 s, every figure as in the run of commit eb14f07 to 0.2 uV or 0.003 dB.
+  faults 81 s, every figure as in the run of commit eb14f07 to 0.2 uV or 0.003 dB. A second
+  clean-clone run, of commit bb8e3d6 (documents only since a5994c0), took 1660 s (spec check 1525 s,
+  faults 60 s): the time moves by several per cent from run to run, and the margin under the 30
+  minutes is about a tenth.
 
   Not taken:
 
