@@ -55,7 +55,7 @@ Pins
    * - RANGE
      - digital input
      - VSS / VDD
-     - high: 10 MS/s, low: 1 MS/s
+     - high: 10 MS/s, low: 1 MS/s; changed while EN is low (Power modes and wake-up)
    * - EN
      - digital input
      - VSS / VDD
@@ -63,7 +63,8 @@ Pins
    * - IREF
      - current input
      - 10 uA sunk, pin near 0.74 V
-     - bias reference, from its own source
+     - bias reference, from its own source with no capacitor on the pin; pulled to VSS in
+       power-down (Operating conditions)
 
 LEAF has no logic: RANGE and EN go straight to the bias and the clock generator.
 
@@ -88,7 +89,13 @@ Operating conditions
    * - Sampling rate
      - 10 MS/s (RANGE high) or 1 MS/s (RANGE low), CLK high for half of each period
    * - Reference current
-     - 10 uA into IREF
+     - 10 uA into IREF, no capacitance added on the pin (below)
+
+Reference current: IREF is pulled to VSS in power-down, so a reference left on keeps sinking its
+10 uA into LEAF. After EN rises, the IREF line recharges from this current alone. The wakeup row
+holds for a reference with no capacitance added on IREF, such as the benches' PMOS mirror. A capacitor
+on IREF, such as the decoupling usual on a bias line, delays the wake-up beyond that row and must
+not be fitted.
 
 Block diagram
 -------------
@@ -113,6 +120,12 @@ unmet and listed, with its best figure, in ``signoff/pending``.
 
 .. include:: datasheet_rows.rst
 
+settle_fast and settle_slow are each the worst of four 2 V steps (up and down about mid-supply,
+2.1 V to 0.1 V, VDD-2.1 V to VDD-0.1 V). The steps from 0.1 V up to 2.1 V and from VDD-0.1 V down
+to VDD-2.1 V are not run. The wakeup figures compare the output 40 ns after the edge with the output
+at the end of the hold, not with the final held value that settle_fast uses, and they are lower
+than that error: wakeup's margin is not a settling margin (Power modes and wake-up).
+
 The 300-sample offset run on the drawn core (``make offset300`` on commit 0d131c5,
 ``doc/offset300.rst``) gives offset_high -6.38 to 9.11 mV and offset_low -9.34 to 6.36 mV (mean
 and 3 sigma), both inside 15 mV, and sfdr_mismatch below 62 dB on 13 of the 300 samples (worst
@@ -124,7 +137,10 @@ Settling
 ^^^^^^^^
 
 2 V steps 10 ns before the sampling edge, tt, extracted core and schematic (``make datasheet-runs``).
-In both ranges the output settles to its held value well within 1.4 mV. The held value itself
+In both ranges the output settles to its held value well within 1.4 mV. The settle_fast and
+settle_slow figures are the worst of four 2 V steps (up and down about mid-supply, 2.1 V to 0.1 V,
+VDD-2.1 V to VDD-0.1 V). The steps from 0.1 V up to 2.1 V and from VDD-0.1 V down to VDD-2.1 V are
+not run. The held value itself
 lies 2.1 to 3.3 mV (fast) and 5.2 to 7.6 mV (slow) from the input after a 2 V step over the corners
 (the settle benches in the run of the table above), since the input
 pairs' gate charge kicks the hold node as the amplifier settles (``doc/failures.rst``); both stay
@@ -216,22 +232,36 @@ Power modes and wake-up
      - 0.0086 to 0.0163 uA at 105 C (stretch limit 1 uA)
      - extracted, the table above
 
-After EN rises, a sample taken 1.045 us later settles as in steady state: the wakeup row gives its
-error (at most 0.215 mV over the corners). The bias and amplifier's supply current comes 63 % of
-the way to its final value 40 to 84 ns after EN rises (the model bench's wake-up time constant,
-above). In power-down PHI is held low, so the hold node keeps its sample, and VOUT is high
-impedance.
+The wakeup row takes a fast-range sample 1.045 us after EN rises. Its figures compare the output
+40 ns after the edge with the output at the end of the 50 ns hold, for a 2 V step about mid-supply,
+and that held value with the held value of the same step 0.5 us later. They are not the error to
+the final held value that settle_fast gives, and they are lower than it. The bias and amplifier's
+supply current comes 63 % of the way to its final value 40 to 84 ns after EN rises (the model
+bench's wake-up time constant, above). In power-down PHI is held low, so the hold node keeps its
+sample, VOUT is high impedance and IREF is pulled to VSS (Operating conditions, Reference current).
+
+RANGE is changed while EN is low, and the wakeup row then applies. After RANGE rises with EN high,
+the first fast-range samples miss the settling row.
 
 Safe operating area
 -------------------
 
-The kit's hv models rate VGS, VGD, VGB and VDS at 3.0 V and VDB and VSB at 1.6 V. With VDD up to
-3.6 V, full-swing gates exceed the 3.0 V rating. The SWSOA run at ff_cold (``make swsoa``,
-schematic, ``doc/swsoa.rst``) lists 119 of LEAF's devices over at least one limit; the worst
-values are Vgs 3.79 V (switch XMN), Vgd 3.96 V (PMOS input pair), Vgb 3.78 V (clock generator),
-Vds 4.07 V (clock generator driver), Vdb 4.43 V and Vsb 3.88 V. The process specification rates
-VGS at 3.3 V at 27 C for hv NMOS of L 0.6 um or more and hv PMOS of L 0.5 um or more; the switch
-(L 0.45 and 0.4 um) is below those lengths. The full list by device is in ``doc/swsoa.rst``.
+The kit's hv models rate VGS, VGD, VGB and VDS at 3.0 V and VDB and VSB at 1.6 V. The process
+specification rates VGS at 3.3 V at 27 C for hv NMOS of L 0.6 um or more and hv PMOS of L 0.5 um
+or more; the switch (L 0.45 and 0.4 um) is below those lengths.
+
+The SWSOA run (``make swsoa``, schematic, ``doc/swsoa.rst``, committed at commit d57bd85, whose
+circuit is this datasheet's) covers ff_cold only. It lists 120 of LEAF's devices over at least one
+limit. The worst values are Vgs 3.875 V (amplifier, XMS4), Vgd 4.038 V
+(amplifier, XMS1), Vgb 3.784 V (clock generator, XD1N), Vds 4.072 V (clock generator, XBHP),
+Vdb 4.038 V (amplifier, XMS1) and Vsb 3.881 V (switch, XMP).
+
+The worst gates are those of the slow-range Miller switches (XMS1, XMS4, XMS5 and XMS6 in the
+amplifier's output stage). In the fast range a full-scale output step couples through the idle
+capacitors XCM3 and XCM4 and drives their parked middle nodes beyond the rails. These gates
+therefore exceed the process specification's 3.3 V rating at every supply, 3.3 V included, although
+their lengths (0.6 and 0.5 um) are those that it rates. The full list by device is in
+``doc/swsoa.rst``.
 
 Layout
 ------

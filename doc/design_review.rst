@@ -82,7 +82,12 @@ on the schematic, "CI" is the whole ``signoff run`` of the ``make test`` job.
      - Full-swing gates see 3.6 V at the ff corners, above the 3.3 V rating.
      - minor
      - Drivers, receivers and power-down switches use NMOS L of 0.6 um and PMOS L of 0.5 um.
-     - SWSOA run at ff_cold. Result: not run yet.
+     - SWSOA run at ff_cold (``make swsoa``, schematic, commit d57bd85). Result: 120 devices over
+       at least one limit. The worst gates are the slow-range Miller switches (Vgd 4.038 V at
+       XMS1, Vgs 3.875 V at XMS4): in the fast range an output step drives their parked middle
+       nodes beyond the rails through XCM3 and XCM4, which does not need a high supply, so they
+       exceed the 3.3 V rating at 3.3 V too (the run covers ff_cold only). Not fixed; the
+       datasheet's Safe operating area states it.
    * - R9
      - A listed parent would hide the drawn core.
      - minor
@@ -315,3 +320,22 @@ iteration).
      - README, pending, layout, switch, crossings and offset records corrected against the runs
        that they name; the datasheet's corners name their passives.
      - Read against the extracted run named above.
+
+Review 4
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result
+   * - D1
+     - The datasheet claimed more than its runs: SOA figures, settle and wakeup coverage, IREF
+       capacitance, changing RANGE.
+     - serious
+     - Claims narrowed to the runs.
+     - Datasheet and README, read against the SWSOA record and the settle and wakeup decks.

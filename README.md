@@ -24,9 +24,9 @@ bias current is divided by 8, and EN powers the block down between bursts.
 | VIN | input | signal, 0.1 V to VDD-0.1 V |
 | VOUT | output | held sample to the DAC, high impedance in power-down |
 | CLK | input | high tracks, the falling edge samples |
-| RANGE | input | high: 10 MS/s, low: 1 MS/s |
+| RANGE | input | high: 10 MS/s, low: 1 MS/s; changed while EN is low (after RANGE rises with EN high, the first fast-range samples miss the settling row) |
 | EN | input | high: active, low: power-down |
-| IREF | input | 10 uA sunk into an NMOS diode, from its own source |
+| IREF | input | 10 uA sunk into an NMOS diode, from its own source with no capacitor on the pin; pulled to VSS in power-down, so after EN rises the line recharges from the reference current alone (datasheet, Operating conditions) |
 
 ## Blocks
 
@@ -79,6 +79,12 @@ the design are in the design failure notes (Amplifier, second iteration).
 | sfdr_mismatch | >= 62 dB, every sample | worst of 30: 61.3 (3 below 62) |  |  |  |  |
 | model (model row) | <= 1 mV | 0.0419 | 0.0364 | 0.0346 | 0.0337 | 0.0480 |
 | pm_core (leaf_amp alone) | >= 55 deg | 68.0 | 72.9 | 68.9 | 63.2 | 60.5 |
+
+settle_fast and settle_slow are each the worst of four 2 V steps (up and down about mid-supply,
+2.1 V to 0.1 V, VDD-2.1 V to VDD-0.1 V). The steps from 0.1 V up to 2.1 V and from VDD-0.1 V down
+to VDD-2.1 V are not run. The wakeup figures compare the output 40 ns after the edge with the
+output at the end of the 50 ns hold, for a 2 V step about mid-supply sampled 1.045 us after enable.
+They are not the error to the final held value that settle_fast gives, and they are lower than it.
 
 The settle benches also print, for every 2 V step, the held error and the kick (held error after
 the step minus the static held error at the same level). In the same run the largest held error
