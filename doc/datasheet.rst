@@ -93,9 +93,9 @@ Operating conditions
 
 Reference current: IREF is pulled to VSS in power-down, so a reference left on keeps sinking its
 10 uA into LEAF. After EN rises, the IREF line recharges from this current alone. The wakeup row
-holds for a reference with no capacitance added on IREF, such as the benches' PMOS mirror. A capacitor
-on IREF, such as the decoupling usual on a bias line, delays the wake-up beyond that row and must
-not be fitted.
+holds for a reference with no capacitance added on IREF, such as the benches' PMOS mirror. A
+capacitor on IREF, such as the decoupling usual on a bias line, delays the wake-up beyond that row
+and must not be fitted.
 
 Block diagram
 -------------
@@ -252,9 +252,9 @@ or more; the switch (L 0.45 and 0.4 um) is below those lengths.
 
 The SWSOA run (``make swsoa``, schematic, ``doc/swsoa.rst``, committed at commit d57bd85, whose
 circuit is this datasheet's) covers ff_cold only. It lists 120 of LEAF's devices over at least one
-limit. The worst values are Vgs 3.875 V (amplifier, XMS4), Vgd 4.038 V
-(amplifier, XMS1), Vgb 3.784 V (clock generator, XD1N), Vds 4.072 V (clock generator, XBHP),
-Vdb 4.038 V (amplifier, XMS1) and Vsb 3.881 V (switch, XMP).
+limit. The worst values are Vgs 3.875 V (amplifier, XMS4), Vgd 4.038 V (amplifier, XMS1), Vgb
+3.784 V (clock generator, XD1N), Vds 4.072 V (clock generator, XBHP), Vdb 4.038 V (amplifier, XMS1)
+and Vsb 3.881 V (switch, XMP).
 
 The worst gates are those of the slow-range Miller switches (XMS1, XMS4, XMS5 and XMS6 in the
 amplifier's output stage). In the fast range a full-scale output step couples through the idle
